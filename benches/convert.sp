@@ -22,10 +22,6 @@ CCM    vcm    0      10p
 * ----------------------------------------------------------------------
 
 .param tcal  = 17.1u
-
-* input-pair offset planted on top of any mismatch, for the offset rows
-.param offset_mv = 0
-.csparam offset_mv = {offset_mv}
 .param thold = 73u
 VIN    vins   0      pwl(0 0.8 {thold} 0.8 {thold+10n} 0.4 {thold+2u} 0.4 {thold+2u+10n} 1.2)
 RIN    vins   vin    1k
@@ -52,8 +48,6 @@ CSAR   vout   0      2p
 .control
 set num_threads=1
 save v(vdd) v(vout) v(done) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-let shift = @m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] + offset_mv/1000
-alter @m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
 tran 1n 77u
 
 * untrimmed, code 32 with the half cell off

@@ -2,6 +2,9 @@
 * ota_core.sp  OTA with its trim array, the drawn core
 * ======================================================================
 
+.include cells/ota.sp
+.include cells/trim_dac.sp
+
 .subckt ota_core vdd vss inp inn out vbp vbpd code5 code4 code3 code2 code1 code0 half
 Xota  vdd vss inp inn out vbp inj_a inj_b ota
 Xtrim vdd vss code5 code4 code3 code2 code1 code0 half vbpd inj_a inj_b trim_dac
