@@ -40,7 +40,7 @@ XBH    0  0 0 vdrv vdrv hf sky130_fd_sc_hd__buf_2
 * Device under test
 * ----------------------------------------------------------------------
 
-XBIAS  vdd 0 ibias vbp vbpc vbpd bias
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
 XCORE  vdd 0 vcm out out vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
 CL     out    0      2p
 

@@ -33,7 +33,7 @@ Xbdn   ldone   vss vss vdd vdd done   sky130_fd_sc_hd__buf_2
 * Analog blocks
 * ----------------------------------------------------------------------
 
-Xbias  vdd vss ibias vbp vbpc vbpd bias
+Xbias  vdd vss vcm ibias vbp vbpc vbpd bias
 Xin    vdd vss vin a g1 boot_switch
 Xhold  vdd vss a x vout vcm g1r g1e g2 flip_hold
 Xcore  vdd vss vcm x vout vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core

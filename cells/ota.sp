@@ -16,16 +16,17 @@ XM5   tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=40 l=1  ad=11.6 as=1
 XM1   inj_a inn   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=40 l=1  ad=11.6 as=11.6 pd=80.6 ps=80.6
 XM2   inj_b inp   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=40 l=1  ad=11.6 as=11.6 pd=80.6 ps=80.6
 
-* mirror load, L = 2 for matching; W/L of 6 keeps Vgs low enough for the pair's Vsd at ss_cold
-XM3   inj_a inj_a vss   vss   sky130_fd_pr__nfet_01v8     w=12 l=2  ad=3.48 as=3.48 pd=24.6 ps=24.6
-XM4   inj_b inj_a vss   vss   sky130_fd_pr__nfet_01v8     w=12 l=2  ad=3.48 as=3.48 pd=24.6 ps=24.6
+* mirror load, lvt so that the pair keeps its Vsd where the lvt pfet's Vt is
+* lowest (ff, 1.62 V, 125 C gave 55 dB with nfet_01v8); L = 2 for matching
+XM3   inj_a inj_a vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12 l=2  ad=3.48 as=3.48 pd=24.6 ps=24.6
+XM4   inj_b inj_a vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12 l=2  ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * ----------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------
 
 * 5 x M3 at about 23 uA gives the 118 uA of M7 with no systematic offset
-XM6   out   inj_b vss   vss   sky130_fd_pr__nfet_01v8     w=60 l=2  ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM6   out   inj_b vss   vss   sky130_fd_pr__nfet_01v8_lvt w=60 l=2  ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * load, 10 x the bias diode; wide so it stays saturated at 1.2 V out and 1.62 V supply
 XM7   out   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=100 l=1 ad=29   as=29   pd=200.6 ps=200.6

@@ -24,6 +24,30 @@ only +-7.2 mV at ss_cold (dc runs of ota_core in unity feedback at codes 0,
 32 and 63, a scratch deck, not kept). The units now run at about 83 nA (bias bench at tt),
 and the dnl bench at tt gives an LSB of 0.49 to 0.53 mV over 20 seeds.
 
+**The trim step drifted 55% over temperature.** With a fixed unit current
+the step is Iu/gm1, and gm1 of the lvt pair falls as the die heats, so a
+part trimmed at -40 C and held at 125 C kept about half of its untrimmed
+offset. The unit current now comes from a replica of the input pair in bias
+(same devices, tail and current density), whose gates differ by
+dV = VCM/22 from a divider of equal res_high_po units. Half of its
+difference current gm1*dV feeds 24 unit diodes, so the step is dV/48 and
+carries neither gm1's temperature dependence nor the resistors'
+coefficient. Dc runs of ota_core in unity feedback at codes 0 and 63 with
+the bias (a scratch deck, not kept) give a step of 0.455 mV at ss, 1.62 V,
+-40 C and 0.474 mV at 125 C, 0.478 and 0.494 mV at ff, 1.98 V, against
+0.385 and 0.596 mV with the fixed current.
+
+**The first replica tracked only to 12 to 15%.** With dV near 26 mV and the
+replica's mirror load at L = 2 um, the step still rose 12% on ss and 15% on
+ff from -40 to 125 C in the same dc runs. The replica's two drains differed
+by 20 to 30 mV, and the pair's output conductance adds that straight to the
+difference current, most at ff and 125 C. The mirror load is now 48/8 um
+(the OTA load's W/L at four times its length) and the difference-current
+diode 12.8/8 um, whose Vgs holds the drains within 40 mV at every corner
+and within 5 mV where the output conductance is largest. A dV of 12.8 mV
+was tried as well. It tracked no better than 25 mV and doubled the spread
+from the replica's own offset, so dV stayed at 25 mV.
+
 2 OTA
 -----
 
@@ -33,11 +57,100 @@ resistor (about 2 kohm) the zero sat too high. A 12 um resistor (about
 ota_core with 2.3 pF (a scratch deck, not kept), and the hold loop reads
 77 deg at tt and 71.6 deg at ff_cold (ota bench).
 
-**Held noise is above its budget.** The ota bench's .noise estimate is
-0.31 mV rms at tt against the 0.13 mV that the budget allows. The largest
-contributors are the bias branch transistors (XMN0 and XMN1 in bias), whose
-current noise the 10x load mirror copies into the second stage, and the
-second stage itself. This stays open in signoff/pending.
+**The gain fell to 55 dB at ff, 1.62 V, 125 C.** That crossing of the
+specification's ranges gives the lvt pair its lowest threshold, so its
+sources sit lowest while the NMOS load holds its drains near 0.65 V, and the
+pair had 0.25 V across it (bench ota on sweeps/crossings.toml, found by the
+plan review). M3, M4 and M6 are now nfet_01v8_lvt, which brings the gain
+there to 61.9 dB, and to 66.4 dB at ss_hot (``signoff sim
+sweeps/crossings.toml ota --corner CORNER``).
+
+**Held noise is above its budget.** The ota bench's .noise estimate was
+313 uV rms at tt against the 130 uV that the budget allows. Three changes
+were tried in turn, each on a copy of the ota bench deck at the four
+corners (scratch decks, not kept):
+
+1. A 41 kohm res_high_po and a 1.8 pF MIM filter vbp inside bias, which
+   removes the bias branch (first of the list at 154 uV from XMN1 alone):
+   313 to 242 uV at tt.
+2. The first stage at twice the current (tail 40/1 um, load 12/2 um) and
+   Cc doubled: 242 to 232 uV at tt. Little changed, because most of the
+   output noise lies between 20 and 100 MHz, above the loop's crossover.
+   There the Miller path with its 4.3 kohm nulling resistor is resistive
+   and passes the first-stage current noise to vout flat up to the output
+   pole.
+3. Rz cut to about 1.5 kohm (w = 1, l = 4 um), with M6 at 60/2 um to keep
+   the load's density ratio: 232 to 181 uV at tt, phase margin 73 deg or
+   more at every corner.
+
+All three are in the design. With the lvt load that the crossing needed
+(above), the ota bench gives 168 uV at tt, 190 uV at ss_hot, 146 uV at
+ss_cold, 155 uV at ff_cold, 193 uV at ff_lv_hot and 151 uV at ss_hv_cold
+(``signoff sim sweeps/crossings.toml ota --corner CORNER``), still above
+130 uV, so the row held_noise stays in signoff/pending with these figures. The breakdown of
+the last run at tt and ss_hot is given in the following table (rms at vout,
+share of the total power, ngspice .noise with a per-device summary on a copy
+of the ota bench deck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt (uV)
+     - tt share
+     - ss_hot (uV)
+     - ss_hot share
+   * - XM6, second stage
+     - 74.2
+     - 21%
+     - 88.7
+     - 24%
+   * - XM4, first-stage load, output side
+     - 71.8
+     - 20%
+     - 79.4
+     - 19%
+   * - XM3, first-stage load, diode side
+     - 67.8
+     - 18%
+     - 74.4
+     - 17%
+   * - XM7, second-stage load
+     - 52.3
+     - 10%
+     - 60.1
+     - 11%
+   * - XM1, input pair
+     - 50.2
+     - 10%
+     - 54.7
+     - 9%
+   * - XRZ, nulling resistor
+     - 50.6
+     - 10%
+     - 57.8
+     - 10%
+   * - XM2, input pair
+     - 42.9
+     - 7%
+     - 47.0
+     - 7%
+   * - XM5, tail, and XMN1 of the bias branch
+     - 19.1
+     - 1%
+     - 21.4
+     - 1%
+   * - OTA total (kT/Cs not included)
+     - 161.6
+     - 100%
+     - 182.6
+     - 100%
+
+The rest lies with the first-stage load and the second stage, whose noise
+the Miller path carries above the loop's bandwidth. Lowering it further
+needs a lower gm3/gm1 than the 0.55 V common mode leaves headroom for, or a
+band limit at vout that the SAR's sampling network would give but the
+bench's bare 2 pF does not.
 
 3 Switches and latch
 --------------------

@@ -215,5 +215,131 @@ of the kit's models with assumed sizes.
      - low
      - Already fixed in the first cut (1/20 um units).
 
-The change is not built. The trim drift stays open in signoff/pending until a
-replica that meets these cases is designed and reviewed.
+That change was not built. The replica of section 4 replaced it.
+
+4 Review of the replica bias, the vbp filter and the first stage
+----------------------------------------------------------------
+
+The plan was changed so that a replica of the input pair sets the trim unit
+current (dV taken from VCM by a resistor divider, so that the step is
+dV/N and tracks gm1), vbp is filtered inside bias, and the first stage runs
+at 40 uA with Cc about 2 pF and Rz about 1.5 kohm. A reviewer given only the
+specification and the changed plan worked cases through it with one- and
+few-device ngspice runs of the kit, with sizes of its own where the plan gave
+none, and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The step still rose 13 to 25% from -40 C to 125 C, so a 7.5 mV part
+       trimmed cold and held hot at tt kept 1.17 mV, over 1.5 mV with the
+       pedestal and finite gain. The replica's output node sat up to 0.1 V
+       from its mirror side, and the 1:2 mirror's output at vbpd moved
+       against its input.
+     - high
+     - dV is 25 mV (VCM/22). The replica's mirror load is 48/8 um and its
+       difference-current diode 12.8/8 um, both lvt, which hold the two
+       drains within 40 mV, and the 1:2 sink is 6.4/8 um, so channel-length
+       modulation is a quarter of that at L = 2 um.
+     - Dc runs of ota_core in unity feedback at codes 0 and 63 with the bias
+       (a scratch deck, not kept): step 0.455 mV at ss, 1.62 V, -40 C and
+       0.474 mV at 125 C (+4.3%), 0.478 and 0.494 mV at ff, 1.98 V (+3.4%).
+       make cal-sweep trims at one extreme and holds at the other (row
+       cal_sweep, README section 2).
+   * - 2
+     - The OTA gain falls to 58 dB at ff, 1.62 V, 125 C, where the lvt
+       pair has 0.25 V across it.
+     - high
+     - M3, M4 and M6 are nfet_01v8_lvt, which lowers the first-stage output
+       by about 0.1 V. The replica's NMOS and the dump diode follow.
+     - Bench ota at the crossing ff_lv_hot: 54.9 dB before, 61.9 dB after
+       (``signoff sim sweeps/crossings.toml ota --corner ff_lv_hot``). The
+       plan's 70 dB target is still missed at tt (69.2 dB), ss_hot
+       (66.4 dB) and ff_lv_hot, listed in signoff/pending.
+   * - 3
+     - The budget lines add to 1.68 mV with the noise line at 3 sigma of the
+       estimate.
+     - medium
+     - None in the circuit beyond the noise work of this change. The held
+       error is judged on noiseless transients, and the noise estimate is
+       reported beside it.
+     - Row held_noise, pending with 146 to 193 uV over the corners and
+       crossings (bench ota).
+   * - 4
+     - The replica's own offset (pair and load, about 2.6 mV sigma) gives
+       sigma(step) of about 10.8% at dV = 25 mV, so a part 3 sigma low has
+       a range of +-10.9 mV, 4.2 sigma of the untrimmed offset.
+     - low
+     - dV stays at 25 mV rather than the 12.8 mV tried first, which would
+       have doubled the spread. The range is not widened further, because a
+       part needs a 4 sigma offset and a 3 sigma low step at once to fall
+       outside it.
+     - Bench dnl over 20 seeds at tt prints the step of each seed
+       (README section 2).
+   * - 5
+     - The trim array draws about 12.4 uA, not 5 uA, since every unit always
+       conducts.
+     - low
+     - The supply figure is measured, not taken from the table.
+     - Bench supply at tt: 250 uA against 600 uA.
+   * - 6
+     - Budget text left from the fixed-current first cut (step of 0.65 mV at
+       ss_hot, range of +-13 mV at ff_cold).
+     - low
+     - The datasheet figures are measured ones.
+     - README section 2.
+   * - 7
+     - vbpc leaves bias but nothing outside uses it.
+     - low
+     - None. It stays a port, because the bias bench prints it as the
+       cascode's operating point.
+     - Bench bias prints vbpc_v at every corner.
+
+5 Cases of the drift, noise and extraction work
+-----------------------------------------------
+
+Three more cases were worked through while the circuit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A part with 7.5 mV of untrimmed offset (3 sigma) trimmed at -40 C and
+       held at 125 C kept about 4 mV, since the step of a fixed unit current
+       falls with gm1.
+     - high
+     - The replica bias of section 4.
+     - make cal-sweep: planted offsets of -7.5, 0 and 7.5 mV, trim at one
+       extreme and hold at the other, at ss and ff (row cal_sweep, README
+       section 2).
+   * - 2
+     - The held noise estimate was 0.27 to 0.36 mV rms against 0.13 mV.
+     - medium
+     - The vbp filter, the first stage at 40 uA with Cc doubled, and Rz cut
+       to about 1.5 kohm (design notes, section 2).
+     - Row held_noise on bench ota at every corner: 146 to 190 uV, pending
+       with three recorded attempts.
+   * - 3
+     - The planted-offset row altered XM1's threshold by its schematic name,
+       which the extracted core renumbers, so the row would fail once
+       ota_core is drawn.
+     - medium
+     - Bench planted finds every lvt device whose gate is on ota_core's inn
+       in the netlist that signoff supplies, fingers included, and shifts
+       each one.
+     - tcltest cases in tests/netlist.test (fingers, hierarchy, the other
+       input, garbled netlists). Row held_error_planted_offset on bench
+       planted.
