@@ -99,7 +99,7 @@ proc command::run {dir decks} {
         append script "ngspice -b $name.sp > $name.log 2>&1 &\n"
     }
     append script "wait\n"
-    exec sh -c "cd [list $dir] && $script"
+    exec sh -c "cd [list $dir] || exit 1\n$script"
     set logs [dict create]
     dict for {name text} $decks {
         set log [slurp [file join $dir $name.log]]
