@@ -9,7 +9,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 BENCHES  := convert sfdr settle supply startup ota dnl switch latch bias
 RUNS     := runs
 
-.PHONY: all build typ test check corners clean
+.PHONY: all build typ test check corners crossings cal-sweep clean
 
 all: build
 
@@ -17,7 +17,7 @@ all: build
 # Build
 # ----------------------------------------------------------------------
 
-build: build/rtl/trim_sar.vvp
+build: build/rtl/trim_sar.vvp build/gds/ota_core.gds
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p $(dir $@)
@@ -48,20 +48,69 @@ check: test
 	cat signoff/pending; \
 	exit $$status
 
-# Every transistor bench at every corner, with SEEDS mismatch samples
-# where a row asks for them, then the trim search on five mismatch draws at
-# tt. The figures are kept under runs/, with the date and commit.
+# Every transistor bench at every corner: convert over SEEDS mismatch
+# samples at each corner, dnl over SEEDS at tt, the rest once a corner.
+# Each run's figures go to runs/corners.txt with the date and commit.
 corners: build
 	mkdir -p $(RUNS)
-	log=$(RUNS)/corners-seeds$(SEEDS).log; \
-	date -u +"run of %Y-%m-%d %H:%M UTC" > $$log; \
-	git rev-parse --short HEAD >> $$log; \
-	for bench in $(BENCHES); do \
-	    for corner in $(CORNERS); do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SEEDS) 2>&1 | tee -a $$log; \
-	    done; \
+	record=$(RUNS)/corners.txt; \
+	{ echo "make corners SEEDS=$(SEEDS)"; \
+	  date -u +"run of %Y-%m-%d %H:%M UTC"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches meas rtl signoff || echo ' with local changes')"; } > $$record; \
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) convert --corner $$corner --samples $(SEEDS) --out build/corners/convert-$$corner 2>&1 | tee -a $$record; \
 	done; \
-	signoff sim sweeps/convert-seeds.toml convert --corner tt --out build/signoff/seeds 2>&1 | tee -a $$log
+	signoff sim $(CONFIG) dnl --corner tt --samples $(SEEDS) --out build/corners/dnl-tt 2>&1 | tee -a $$record; \
+	for bench in $(filter-out convert dnl,$(BENCHES)); do \
+	    for corner in $(CORNERS); do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner 2>&1 | tee -a $$record; \
+	    done; \
+	done
+
+# Each block's shortest bench at the crossings of the specification's
+# ranges (sweeps/crossings.toml), once, with nominal devices
+crossings: build
+	mkdir -p $(RUNS)
+	record=$(RUNS)/crossings.txt; \
+	{ echo "make crossings"; \
+	  date -u +"run of %Y-%m-%d %H:%M UTC"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches meas rtl signoff sweeps || echo ' with local changes')"; } > $$record; \
+	for bench in switch latch bias ota dnl; do \
+	    for corner in ss_hv_cold ff_lv_hot; do \
+	        signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner 2>&1 | tee -a $$record; \
+	    done; \
+	done
+
+# Trim at one temperature extreme and hold at the other, at ss and ff
+cal-sweep: build
+	mkdir -p $(RUNS)
+	record=$(RUNS)/cal-sweep.txt; \
+	{ echo "make cal-sweep"; \
+	  date -u +"run of %Y-%m-%d %H:%M UTC"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches meas rtl signoff sweeps || echo ' with local changes')"; } > $$record; \
+	for corner in ss_cold ff_cold; do \
+	    signoff sim sweeps/cal-sweep.toml cal_sweep --corner $$corner --out build/cal-sweep/$$corner 2>&1 | tee -a $$record; \
+	    cat build/cal-sweep/$$corner/spec/cal_sweep/$$corner/command.log >> $$record; \
+	done
+
+# ----------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------
+
+.PHONY: core
+
+core: build/gds/ota_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/ota_core_layout.png
+	signoff run signoff/decant-hold-core.toml
+
+# Magic can stop on a script error without failing, so the GDS is removed
+# first and must exist afterwards.
+build/gds/ota_core.gds: layout/ota_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	    < /dev/null > build/gds/ota_core.log 2>&1
+	test -s $@
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ CL     out    0      2p
 .control
 set num_threads=1
 save v(vdd) v(vbp) v(vbpc) v(vbpd) v(xbias.pc)
-+ @m.xcore.xtrim.xu0_01.msky130_fd_pr__pfet_01v8[id]
++ @m.xbias.xmd01.msky130_fd_pr__pfet_01v8[id]
 + @m.xbias.xmn3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 10n 5u
 meas tran vbp   find v(vbp)  at=4.9u
@@ -28,7 +28,8 @@ meas tran vbpc  find v(vbpc) at=4.9u
 meas tran vbpd  find v(vbpd) at=4.9u
 meas tran vpc   find v(xbias.pc) at=4.9u
 meas tran vsup  find v(vdd) at=4.9u
-meas tran unit  find @m.xcore.xtrim.xu0_01.msky130_fd_pr__pfet_01v8[id] at=4.9u
+* unit current on a unit diode in bias, since the drawn core renumbers its devices
+meas tran unit  find @m.xbias.xmd01.msky130_fd_pr__pfet_01v8[id] at=4.9u
 meas tran vdsat find @m.xbias.xmn3.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=4.9u
 let iu = abs(unit)*1e9
 let sink_margin = (vbpd - vdsat)*1000

@@ -4,6 +4,7 @@
 * ======================================================================
 
 .include cells/ota_core.sp
+.include cells/bias.sp
 
 * ----------------------------------------------------------------------
 * Supplies and references

@@ -55,8 +55,10 @@ RTEMP  tkelvin 0     1meg
 set num_threads=1
 save all
 op
-let vsd = vdd - v(xcore.xota.tail)
-let vdsat = abs(@m.xcore.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+* The drawn core renumbers its devices, so the tail's Vdsat is read from the
+* replica tail in bias, which has the same size, gate and current.
+let vsd = vdd - v(xcore.tail)
+let vdsat = abs(@m.xbias.xrt.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = (vsd - vdsat)*1000
 let kelvin = v(tkelvin)
 echo "tail_margin_mv = $&margin"

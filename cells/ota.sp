@@ -2,7 +2,7 @@
 * ota.sp  Two-stage Miller OTA with trim injection
 * ======================================================================
 
-.subckt ota vdd vss inp inn out vbp inj_a inj_b
+.subckt ota vdd vss inp inn out vbp inj_a inj_b tail
 
 * ----------------------------------------------------------------------
 * First stage
@@ -40,11 +40,5 @@ XM7   out   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=100 l=1 ad=29   as=2
 * lets the first-stage current noise through to vout flat to the output pole.
 XCC   cz    out   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRZ   inj_b cz    vss   sky130_fd_pr__res_high_po w=1 l=4
-
-* estimated wire loads
-Cw1   tail  vss   8f    $ 40 um of met1
-Cw2   inj_a vss   6f    $ 30 um of met1 plus trim bus
-Cw3   inj_b vss   6f    $ 30 um of met1 plus trim bus
-Cw4   out   vss   10f   $ 50 um of met1 and met2
 
 .ends ota

@@ -6,6 +6,6 @@
 .include cells/trim_dac.sp
 
 .subckt ota_core vdd vss inp inn out vbp vbpd code5 code4 code3 code2 code1 code0 half
-Xota  vdd vss inp inn out vbp inj_a inj_b ota
+Xota  vdd vss inp inn out vbp inj_a inj_b tail ota
 Xtrim vdd vss code5 code4 code3 code2 code1 code0 half vbpd inj_a inj_b trim_dac
 .ends ota_core

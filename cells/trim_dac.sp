@@ -174,9 +174,4 @@ XSR    inj_b vss   dr    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as
 * lvt diode, as the OTA load, holds the dump near inj_a
 XMD    dump  dump  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
-* estimated wire loads
-Cw1    d5    vss   15f   $ 32-unit drain strap
-Cw2    dr    vss   15f   $ 32-unit drain strap
-Cw3    dump  vss   10f   $ dump bus along the array
-
 .ends trim_dac
