@@ -48,15 +48,18 @@ check: test
 	cat signoff/pending; \
 	exit $$status
 
+# First lines of a run record: the command, the date and the commit
+record_head = { echo "make $(1)"; \
+    date -u +"run of %Y-%m-%d %H:%M UTC"; \
+    echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout meas rtl signoff sweeps || echo ' with local changes')"; }
+
 # Every transistor bench at every corner: convert over SEEDS mismatch
 # samples at each corner, dnl over SEEDS at tt, the rest once a corner.
 # Each run's figures go to runs/corners.txt with the date and commit.
 corners: build
 	mkdir -p $(RUNS)
 	record=$(RUNS)/corners.txt; \
-	{ echo "make corners SEEDS=$(SEEDS)"; \
-	  date -u +"run of %Y-%m-%d %H:%M UTC"; \
-	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches meas rtl signoff || echo ' with local changes')"; } > $$record; \
+	$(call record_head,$@ SEEDS=$(SEEDS)) > $$record; \
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) convert --corner $$corner --samples $(SEEDS) --out build/corners/convert-$$corner 2>&1 | tee -a $$record; \
 	done; \
@@ -72,9 +75,7 @@ corners: build
 crossings: build
 	mkdir -p $(RUNS)
 	record=$(RUNS)/crossings.txt; \
-	{ echo "make crossings"; \
-	  date -u +"run of %Y-%m-%d %H:%M UTC"; \
-	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches meas rtl signoff sweeps || echo ' with local changes')"; } > $$record; \
+	$(call record_head,$@) > $$record; \
 	for bench in switch latch bias ota dnl; do \
 	    for corner in ss_hv_cold ff_lv_hot; do \
 	        signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner 2>&1 | tee -a $$record; \
@@ -85,9 +86,7 @@ crossings: build
 cal-sweep: build
 	mkdir -p $(RUNS)
 	record=$(RUNS)/cal-sweep.txt; \
-	{ echo "make cal-sweep"; \
-	  date -u +"run of %Y-%m-%d %H:%M UTC"; \
-	  echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches meas rtl signoff sweeps || echo ' with local changes')"; } > $$record; \
+	$(call record_head,$@) > $$record; \
 	for corner in ss_cold ff_cold; do \
 	    signoff sim sweeps/cal-sweep.toml cal_sweep --corner $$corner --out build/cal-sweep/$$corner 2>&1 | tee -a $$record; \
 	    cat build/cal-sweep/$$corner/spec/cal_sweep/$$corner/command.log >> $$record; \

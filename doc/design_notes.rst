@@ -214,3 +214,42 @@ that run.
 **Settling and pedestal read as missing units.** Both are real and small
 (1.4 uV to 30 uV of settling error, 3 to 5 uV of pedestal with the dummy), so
 their benches declare them as printed.
+
+**The planted-offset row named a schematic device.** It shifted the threshold
+of XM1 by its schematic path, which the extracted core renumbers and splits
+into fingers. The planted runs are now a command bench (benches/planted.tcl)
+that finds every lvt device whose gate is on ota_core's inn in the netlist
+that signoff supplies, and shifts each one. The cal-sweep bench plants its
+offsets the same way.
+
+**Block benches probed devices inside the drawn core.** The ota bench read
+the tail's Vdsat from XM5 and the bias bench read the unit current from a
+trim unit, and neither name survives extraction. The tail node is now a port
+of ota, so its voltage has the same name in both views, and its Vdsat is read
+from the replica tail in bias (same size, gate and current). The unit current
+is read from a unit diode in bias.
+
+**The cal-sweep searches ran outside their folder.** The command-bench runner
+started its runs as ``cd DIR && ngspice ... &`` on one line, which moved only
+the first background job into the run folder. The other five ngspice runs
+started in the project root, found no deck and left empty logs, and the bench
+failed on the missing log. The folder change is now a line of its own.
+
+6 Layout
+--------
+
+**LVS failed on the estimated wire loads.** The schematics of ota and
+trim_dac still held their Cw capacitors, which signoff refuses as ideal
+elements that cannot be drawn. The drawn core has lost them, since its
+extracted netlist now carries the real wiring (2302 fF in all, pex of the
+core configuration).
+
+**A via stack lacked its m3 pad.** An m1 to m4 stack drawn without the m3
+landing pad broke m3's minimum area (m3.6). The stack procedure now paints
+the pad, and the slip is kept as the planted layout fault
+(tests/faults/ota_core_layout.patch), which the core configuration's drc
+catches.
+
+**Magic exits 0 after a script error.** A draw that stopped on an error
+would have left the previous GDS in place for the checks. The make rule
+deletes the GDS first and checks that a new one exists.
