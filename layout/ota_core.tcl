@@ -85,7 +85,7 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 
-device ota_core_pair   $plvt {w 5 l 1 nf 4 guard 1 topc 1 botc 1}
+device ota_core_pair   $plvt {w 10 l 1 nf 2 guard 1 topc 1 botc 1}
 device ota_core_mirror $nlvt {w 3 l 2 nf 2 guard 1 topc 1 botc 1}
 device ota_core_m5     $pfet {w 10 l 1 nf 4 guard 1 topc 1 botc 1}
 device ota_core_m7     $pfet {w 10 l 1 nf 10 guard 1 topc 1 botc 1}
@@ -110,14 +110,14 @@ load ota_core -silent
 set xo  25.0
 set y6  5.0
 set ym  12.1
-set yp  19.7
-set yq  32.4
+set yp  22.2
+set yq  37.4
 set x5  [expr {$xo - 7.02}]
 set x7  [expr {$xo + 3.15}]
 set xcc [expr {$xo - 3.0}]
-set ycc 58.0
+set ycc 63.0
 set xrz [expr {$xo + 19.5}]
-set yrz 50.0
+set yrz 55.0
 
 # vertical links of the OTA
 set xout  [expr {$xo - 21.0}]
@@ -165,11 +165,11 @@ foreach net {vbpd d5 d4 d3 d2 d1 d0 dh dr dh1} {
 # ABBA, M1 outside and M2 inside, a dummy at each end, bodies on the tail
 set roles {dummy a b b a dummy}
 for {set i 0} {$i < 6} {incr i} {
-    set x [expr {$xo + ($i - 2.5) * 6.3}]
+    set x [expr {$xo + ($i - 2.5) * 3.72}]
     set role [lindex $roles $i]
     place ota_core_pair $x $yp
-    foreach sx [stripes $x 4 1] k {0 1 2 3 4} {
-        if {$role eq "dummy" || $k % 2} {
+    foreach sx [stripes $x 2 1] k {0 1 2} {
+        if {$role eq "dummy" || $k == 1} {
             via1 $sx $yp
         } elseif {$role eq "a"} {
             via1 $sx [expr {$yp + 1.5}]
@@ -178,28 +178,28 @@ for {set i 0} {$i < 6} {incr i} {
         }
     }
     if {$role eq "dummy"} {
-        rect m1 [expr {$x - 2.695}] [expr {$yp + 2.3}] [expr {$x + 2.695}] [expr {$yp + 2.935}]
+        rect m1 [expr {$x - 1.405}] [expr {$yp + 4.8}] [expr {$x + 1.405}] [expr {$yp + 5.435}]
     } else {
-        rect m1 [expr {$x - 2.415}] [expr {$yp + 2.705}] [expr {$x + 2.415}] [expr {$yp + 2.935}]
+        rect m1 [expr {$x - 1.125}] [expr {$yp + 5.205}] [expr {$x + 1.125}] [expr {$yp + 5.435}]
     }
     if {$role eq "a"} {
-        vwire m1 $x [expr {$yp + 2.8}] [expr {$yp + 4.23}] 0.4
+        vwire m1 $x [expr {$yp + 5.3}] [expr {$yp + 6.73}] 0.4
     } elseif {$role eq "b"} {
-        via1 $x [expr {$yp + 2.82}]
-        vwire m2 $x [expr {$yp + 2.82}] [expr {$yp + 5.0}]
+        via1 $x [expr {$yp + 5.32}]
+        vwire m2 $x [expr {$yp + 5.32}] [expr {$yp + 7.5}]
     }
 }
 for {set i 0} {$i <= 6} {incr i} {
-    set x [expr {$xo + ($i - 3) * 6.3}]
+    set x [expr {$xo + ($i - 3) * 3.72}]
     mcon $x $yp
     via1 $x $yp
 }
 
-hwire m2 [expr {$yp + 1.5}] $xinja [expr {$xo + 1.5 * 6.3 + 2.58}]
-hwire m2 $yp [expr {$xo - 18.9}] [expr {$xo + 18.9}]
-hwire m2 [expr {$yp - 1.5}] [expr {$xo - 0.5 * 6.3 - 2.58}] $xinjb
-hwire m1 [expr {$yp + 4.23}] [expr {$xo - 19.0}] [expr {$xo + 1.5 * 6.3}] 0.4
-hwire m2 [expr {$yp + 5.0}] [expr {$xo - 0.5 * 6.3}] [expr {$xo + 0.5 * 6.3}] 0.4
+hwire m2 [expr {$yp + 1.5}] $xinja [expr {$xo + 1.5 * 3.72 + 1.29}]
+hwire m2 $yp [expr {$xo - 11.16}] [expr {$xo + 11.16}]
+hwire m2 [expr {$yp - 1.5}] [expr {$xo - 0.5 * 3.72 - 1.29}] $xinjb
+hwire m1 [expr {$yp + 6.73}] [expr {$xo - 19.0}] [expr {$xo + 1.5 * 3.72}] 0.4
+hwire m2 [expr {$yp + 7.5}] [expr {$xo - 0.5 * 3.72}] [expr {$xo + 0.5 * 3.72}] 0.4
 
 # ----------------------------------------------------------------------
 # Mirror load
@@ -552,8 +552,8 @@ hwire m4 $y6 $xvss $xdrop 1.0
 
 pin vdd   m2 [expr {$x5 - 2.0}] $yq
 pin vss   m2 [expr {$xo - 13.0}] $y6
-pin inp   m2 $xo [expr {$yp + 5.0}]
-pin inn   m1 [expr {$xo - 18.5}] [expr {$yp + 4.23}]
+pin inp   m2 $xo [expr {$yp + 7.5}]
+pin inn   m1 [expr {$xo - 18.5}] [expr {$yp + 6.73}]
 pin out   m3 $xout [expr {$ycc - 20.0}]
 pin vbp   m1 $xo [expr {$yq + 5.32}]
 pin vbpd  m3 [expr {$xa - $pitch_x + $track(vbpd)}] $ybus(vbpd)
