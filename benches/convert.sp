@@ -21,8 +21,8 @@ CCM    vcm    0      10p
 * Input, 0.8 V then 0.4 V then 1.2 V after the trim
 * ----------------------------------------------------------------------
 
-.param tcal  = 17.1u
-.param thold = 73u
+.param tcal  = 8.1u
+.param thold = 64u
 VIN    vins   0      pwl(0 0.8 {thold} 0.8 {thold+10n} 0.4 {thold+2u} 0.4 {thold+2u+10n} 1.2)
 RIN    vins   vin    1k
 
@@ -48,31 +48,31 @@ CSAR   vout   0      2p
 .control
 set num_threads=1
 save v(vdd) v(vout) v(done) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-tran 1n 77u
+tran 1n 68u
 
 * untrimmed, code 32 with the half cell off
-meas tran vu find v(vout) at=16.94u
+meas tran vu find v(vout) at=7.94u
 * trimmed holds at 0.8, 0.4 and 1.2 V, at the SAR's sampling instant
-meas tran vm find v(vout) at=72.94u
-meas tran vl find v(vout) at=74.94u
-meas tran vh find v(vout) at=76.94u
+meas tran vm find v(vout) at=63.94u
+meas tran vl find v(vout) at=65.94u
+meas tran vh find v(vout) at=67.94u
 
 * release to done, and the code held afterwards
-meas tran vsup find v(vdd) at=70u
+meas tran vsup find v(vdd) at=61u
 let threshold = vsup/2
 meas tran tdone when v(done)=$&threshold rise=1
-meas tran b5 find v(xdut.c5) at=76.9u
-meas tran b4 find v(xdut.c4) at=76.9u
-meas tran b3 find v(xdut.c3) at=76.9u
-meas tran b2 find v(xdut.c2) at=76.9u
-meas tran b1 find v(xdut.c1) at=76.9u
-meas tran b0 find v(xdut.c0) at=76.9u
+meas tran b5 find v(xdut.c5) at=67.9u
+meas tran b4 find v(xdut.c4) at=67.9u
+meas tran b3 find v(xdut.c3) at=67.9u
+meas tran b2 find v(xdut.c2) at=67.9u
+meas tran b1 find v(xdut.c1) at=67.9u
+meas tran b0 find v(xdut.c0) at=67.9u
 
 let untrimmed = (vu - 0.8)*1000
 let err_mid   = (vm - 0.8)*1000
 let err_low   = (vl - 0.4)*1000
 let err_high  = (vh - 1.2)*1000
-let caltime   = (tdone - 17.1e-6)*1e6
+let caltime   = (tdone - 8.1e-6)*1e6
 let code = 32*(b5 gt threshold) + 16*(b4 gt threshold) + 8*(b3 gt threshold)
 let code = code + 4*(b2 gt threshold) + 2*(b1 gt threshold) + (b0 gt threshold)
 

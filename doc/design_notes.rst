@@ -250,6 +250,15 @@ the pad, and the slip is kept as the planted layout fault
 (tests/faults/ota_core_layout.patch), which the core configuration's drc
 catches.
 
+**The drawn pair lost 2.7 dB of gain at ff, 1.62 V, 125 C.** The first
+layout drew each input device as eight fingers of 5 um, and the extracted
+core gave 59.2 dB at that crossing against 61.9 dB for the schematic
+(``signoff sim sweeps/crossings.toml ota --corner ff_lv_hot``). Copies of the
+ota bench deck with the schematic devices split as drawn showed that the
+pair alone causes it: fingers of 5 um fall in another bin of the lvt model,
+while 8, 10 and 20 um fingers give 62.0 dB. The pair is now drawn as four
+fingers of 10 um a device, and the extracted core gives 61.9 dB there.
+
 **Magic exits 0 after a script error.** A draw that stopped on an error
 would have left the previous GDS in place for the checks. The make rule
 deletes the GDS first and checks that a new one exists.
