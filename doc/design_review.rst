@@ -92,11 +92,11 @@ The ten findings of the plan review are listed in the following table.
      - medium
      - make cal-sweep trims at one temperature extreme and holds at the
        other; Iu from a replica of the input pair if the drift exceeds 0.4 mV.
-     - make cal-sweep is not built yet (signoff/pending). Dc runs of
-       ota_core in unity feedback at codes 0 and 63 (a scratch deck, not
-       kept, nominal devices) give an LSB of 0.385 mV at ss_cold and
-       0.596 mV at ss_hot, so the drift would exceed 0.4 mV for offsets above
-       0.7 mV.
+     - Dc runs of ota_core in unity feedback at codes 0 and 63 (a scratch
+       deck, not kept, nominal devices) gave an LSB of 0.385 mV at ss_cold
+       and 0.596 mV at ss_hot with the fixed unit current. The replica bias
+       of section 4 replaced it, and make cal-sweep now trims at one extreme
+       and holds at the other (README section 2.3).
    * - 8
      - A 0.5 um wide DAC unit sits in the model's narrow-width range, and a
        cascode would need a gate near 0.12 V.
@@ -259,10 +259,13 @@ none, and reported the findings below.
      - high
      - M3, M4 and M6 are nfet_01v8_lvt, which lowers the first-stage output
        by about 0.1 V. The replica's NMOS and the dump diode follow.
-     - Bench ota at the crossing ff_lv_hot: 54.9 dB before, 61.9 dB after
-       (``signoff sim sweeps/crossings.toml ota --corner ff_lv_hot``). The
-       plan's 70 dB target is still missed at tt (69.2 dB), ss_hot
-       (66.4 dB) and ff_lv_hot, listed in signoff/pending.
+     - Bench ota at the crossing ff_lv_hot on the schematic: 54.9 dB
+       before, 61.9 dB after (``signoff sim sweeps/crossings.toml ota
+       --corner ff_lv_hot``). On the extracted core, 59.2 dB with the pair
+       drawn in 5 um fingers, and 61.9 dB with 10 um fingers (``make
+       crossings`` on commit 935bcc8, runs/crossings.txt). The plan's
+       70 dB target is still missed at tt, ss_hot and ff_lv_hot, listed in
+       signoff/pending.
    * - 3
      - The budget lines add to 1.68 mV with the noise line at 3 sigma of the
        estimate.
@@ -281,8 +284,9 @@ none, and reported the findings below.
        have doubled the spread. The range is not widened further, because a
        part needs a 4 sigma offset and a 3 sigma low step at once to fall
        outside it.
-     - Bench dnl over 20 seeds at tt prints the step of each seed
-       (README section 2).
+     - Bench dnl over 20 seeds at tt, schematic on commit 89bc9dd: the
+       step spreads from 0.380 to 0.569 mV, sigma 0.045 mV or 9.7%
+       (``signoff sim signoff/decant-hold.toml dnl --corner tt``).
    * - 5
      - The trim array draws about 12.4 uA, not 5 uA, since every unit always
        conducts.
