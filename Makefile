@@ -39,10 +39,23 @@ typ: build
 test: build
 	tclsh tests/all.tcl
 
+# The configurations run side by side, so that the core's seeds fill the
+# cores that the whole-circuit benches leave idle. A run that leaves no exit
+# status counts as failed.
 check: test
+	mkdir -p build/check
+	rm -f build/check/*
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/check/$$name.log 2>&1; \
+	      echo $$? > build/check/$$name.status; } & \
+	done; \
+	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    cat build/check/$$name.log; \
+	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
