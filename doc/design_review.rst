@@ -31,8 +31,8 @@ The ten findings of the plan review are listed in the following table.
        101.1 ohm for S_f over 0.4 to 1.2 V (``signoff sim
        signoff/decant-hold.toml switch --corner ss_cold``). Bench ota runs
        S_f in the loop at 0.4, 0.8 and 1.2 V output; at ss_cold the lowest
-       phase margin is 85.5 deg (``signoff sim signoff/decant-hold.toml ota
-       --corner ss_cold``). Rows input_switch_ron, flip_switch_ron and
+       phase margin is 84.2 deg with the extracted core (sign-off run on
+       commit f568f5a). Rows input_switch_ron, flip_switch_ron and
        hold_phase_margin hold both at every corner.
    * - 2
      - A pfet_01v8 pair at 0.55 V common mode needs its sources near 1.75 V
@@ -40,9 +40,9 @@ The ten findings of the plan review are listed in the following table.
      - high
      - pfet_01v8_lvt pairs in the OTA (40/1 um, well on the common source)
        and in the latch.
-     - Bench ota prints the tail's margin above saturation, 180 mV at
-       ss_cold (``signoff sim signoff/decant-hold.toml ota --corner
-       ss_cold``), held by row tail_headroom. The spread of the untrimmed
+     - Bench ota prints the tail's margin above saturation, 135 mV at
+       ss_cold with the 40 uA tail and the extracted core (sign-off run on
+       commit f568f5a), held by row tail_headroom. The spread of the untrimmed
        offset over 20 seeds needs the model (row untrimmed_offset), which is
        not built yet and is listed in signoff/pending.
    * - 3
@@ -75,18 +75,19 @@ The ten findings of the plan review are listed in the following table.
      - Gain target 70 dB over 0.4 to 1.2 V output, pedestal 0.25 mV, budget
        worked at 1.2 V.
      - Bench ota prints the lowest gain over 0.4, 0.8 and 1.2 V output:
-       72.5 dB at ss_cold, 62.0 dB at ss_hot (``signoff sim
-       signoff/decant-hold.toml ota --corner ss_hot``), so the 70 dB target
-       is missed at ss_hot and listed in signoff/pending; the locked 60 dB
-       row is met. Bench convert prints range_error_mv at every corner,
-       0.298 mV at ss_cold.
+       on the extracted core 71.0 dB at ss_cold, 69.7 dB at tt and 66.7 dB
+       at ss_hot (sign-off run on commit f568f5a), so the 70 dB target is
+       missed at tt and ss_hot and listed in signoff/pending; the locked
+       60 dB row is met. Bench convert prints range_error_mv at every
+       corner, 0.222 mV at ss_cold.
    * - 6
      - Noise was missing from the budget.
      - medium
      - Noise is a budget line of its own, estimated from .noise.
      - Bench ota prints noise_uv, the .noise estimate of the held noise plus
-       kT/Cs: 0.31 mV rms at tt, 0.27 mV at ss_cold, 0.36 mV at ss_hot,
-       above the 0.13 mV of the budget; listed in signoff/pending.
+       kT/Cs: 166 uV rms at tt, 145 uV at ss_cold, 189 uV at ss_hot and
+       153 uV at ff_cold on the extracted core (sign-off run on commit
+       f568f5a), above the 130 uV of the budget; listed in signoff/pending.
    * - 7
      - The trim drifts with temperature after the power-up search.
      - medium
@@ -104,18 +105,18 @@ The ten findings of the plan review are listed in the following table.
      - Units 1 um wide with no cascode, a diode-held dump, and vbpd from a
        plain NMOS sink. The units are 1/20 um because the kit has no bin
        above L = 20 um (design notes, section 1).
-     - Bench bias at ss_cold: vbpd 0.346 V, Iu 72.4 nA, sink 257 mV above
-       saturation (``signoff sim signoff/decant-hold.toml bias --corner
-       ss_cold``). Bench dnl: DNL at most 0.179 LSB and monotonic over 20
-       seeds at tt.
+     - Bench bias at ss_cold with the replica bias: vbpd 0.262 V, Iu
+       148.5 nA, sink 126 mV above saturation (sign-off run on commit
+       f568f5a). Bench dnl: DNL at most 0.176 LSB and monotonic over 20
+       seeds at tt on the extracted core.
    * - 9
      - x did not relax to VCM within 10 ns before S_x opened.
      - low
      - p1r ends at 150 ns, 60 ns before p1e, and S_x is 1/0.15 um.
-     - Bench convert at ss_cold: held error -0.218 mV at 0.8 V, largest
-       error 0.298 mV over 0.4, 0.8 and 1.2 V (``signoff sim
-       signoff/decant-hold.toml convert --corner ss_cold``). The
-       model_agreement row needs the model, not built yet.
+     - Bench convert at ss_cold on the extracted core: held error 0.187 mV
+       at 0.8 V, largest error 0.222 mV over 0.4, 0.8 and 1.2 V (sign-off
+       run on commit f568f5a). The model_agreement row needs the model, not
+       built yet.
    * - 10
      - CI time had no budget.
      - medium
@@ -251,8 +252,8 @@ none, and reported the findings below.
      - Dc runs of ota_core in unity feedback at codes 0 and 63 with the bias
        (a scratch deck, not kept): step 0.455 mV at ss, 1.62 V, -40 C and
        0.474 mV at 125 C (+4.3%), 0.478 and 0.494 mV at ff, 1.98 V (+3.4%).
-       make cal-sweep trims at one extreme and holds at the other (row
-       cal_sweep, README section 2).
+       make cal-sweep on commit cf808f6, extracted core: largest held error
+       0.57 mV at ss and 1.18 mV at ff against 1.5 mV (runs/cal-sweep.txt).
    * - 2
      - The OTA gain falls to 58 dB at ff, 1.62 V, 125 C, where the lvt
        pair has 0.25 V across it.
@@ -273,8 +274,9 @@ none, and reported the findings below.
      - None in the circuit beyond the noise work of this change. The held
        error is judged on noiseless transients, and the noise estimate is
        reported beside it.
-     - Row held_noise, pending with 146 to 193 uV over the corners and
-       crossings (bench ota).
+     - Row held_noise, pending with 145 to 189 uV over the corners (sign-off
+       run on commit f568f5a) and 149 and 193 uV at the crossings (make
+       crossings on commit 935bcc8), extracted core.
    * - 4
      - The replica's own offset (pair and load, about 2.6 mV sigma) gives
        sigma(step) of about 10.8% at dV = 25 mV, so a part 3 sigma low has
@@ -327,15 +329,17 @@ Three more cases were worked through while the circuit was changed.
      - high
      - The replica bias of section 4.
      - make cal-sweep: planted offsets of -7.5, 0 and 7.5 mV, trim at one
-       extreme and hold at the other, at ss and ff (row cal_sweep, README
-       section 2).
+       extreme and hold at the other, at ss and ff. On commit cf808f6 the
+       largest held error is 0.57 mV at ss and 1.18 mV at ff (row
+       cal_sweep, runs/cal-sweep.txt).
    * - 2
      - The held noise estimate was 0.27 to 0.36 mV rms against 0.13 mV.
      - medium
      - The vbp filter, the first stage at 40 uA with Cc doubled, and Rz cut
        to about 1.5 kohm (design notes, section 2).
-     - Row held_noise on bench ota at every corner: 146 to 190 uV, pending
-       with three recorded attempts.
+     - Row held_noise on bench ota at every corner: 145 to 189 uV on the
+       extracted core (sign-off run on commit f568f5a), pending with three
+       recorded attempts.
    * - 3
      - The planted-offset row altered XM1's threshold by its schematic name,
        which the extracted core renumbers, so the row would fail once
@@ -346,4 +350,6 @@ Three more cases were worked through while the circuit was changed.
        each one.
      - tcltest cases in tests/netlist.test (fingers, hierarchy, the other
        input, garbled netlists). Row held_error_planted_offset on bench
-       planted.
+       planted, extracted core at tt: -9, -5.7, 5.7 and 9 mV end on codes
+       49, 43, 22 and 16, with a largest error of 0.163 mV (sign-off run on
+       commit f568f5a).

@@ -11,6 +11,13 @@ current-steering DAC in its first stage. The code is found by a
 successive-approximation search that reuses the hold's reset, a StrongARM
 latch and the logic in rtl/trim_sar.sv.
 
+The trim step follows the input pair's gm1 over temperature, so a part
+trimmed cold still holds its trim hot. The unit current comes from a
+replica of the input pair in the bias block, whose gates differ by VCM/22,
+so the step is a fixed fraction of VCM. The OTA with its trim array
+(ota_core) is drawn in common centroid, and every whole-circuit figure is
+simulated on its extracted netlist.
+
 ## 1 Block diagram
 
 The diagram shows the signal path and the calibration loop.
@@ -25,80 +32,186 @@ The diagram shows the signal path and the calibration loop.
                              │                              │
                              └──────────(−)[ ota ]──────────┘
                                vcm ──── (+)[     ]◄── inj_a, inj_b ◄── [trim_dac] ◄── code, half
- ibias ──► [bias] ──► vbp, vbpd ──► ota, trim_dac        (ota and trim_dac form ota_core)
+ vcm, ibias ──► [bias] ──► vbp, vbpd ──► ota, trim_dac   (ota and trim_dac form ota_core, drawn)
  vout, vcm ──► [latch] ──► cmp ──► [trim_sar] ──► code[5:0], half, phases, strobe, done
 ```
 
 Each analog block is one SPICE subcircuit in cells/. The top level,
 cells/decant_hold.sp, drives every switch gate and code bit from the logic
 through sky130_fd_sc_hd__buf_2 cells. In simulation trim_sar runs in Icarus
-inside ngspice through d_cosim.
+inside ngspice through d_cosim. The layout of ota_core is drawn by
+layout/ota_core.tcl with Magic.
 
 ## 2 Results
 
-Every figure below is from a schematic simulation (transistors, junction
-areas and estimated wire loads, no extracted layout), made by the sign-off run
-`make check` on commit c9f0725 (`signoff run signoff/decant-hold.toml`),
-unless its line names another run. No figure is from a model yet. The corners
-are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V, -40 C)
-and ff_cold (ff, 1.98 V, -40 C).
+### 2.1 Sign-off
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.308 | 0.386 | 0.298 | 0.344 |
-| Held error at 0.8 V after trim (mV) | ±1.5 | 0.196 | 0.176 | -0.218 | -0.264 |
-| Calibration time from reset release (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
-| SFDR, 0.8 Vpp at 171.875 kHz, untrimmed (dB) | ≥ 60 | 98.0 | 83.1 | 77.2 | 90.9 |
-| Settling error 200 ns after the hold edge (mV) | 1.0 | 0.0016 | 0.030 | 0.0014 | 0.0020 |
-| Supply current at 2 MS/s (uA) | 600 | 173.6 | | | |
-| OTA gain, lowest over 0.4 to 1.2 V out (dB) | ≥ 60 | 68.7 | 62.0 | 72.5 | 71.3 |
-| OTA gain-bandwidth with the hold load (MHz) | ≥ 10 | 18.9 | 14.7 | 21.9 | 24.3 |
-| Hold-loop phase margin (deg) | ≥ 60 | 77.0 | 81.0 | 85.5 | 71.6 |
-| Start-up after the 10 us supply ramp (us) | 5 | 0.0 | 0.13 | 0.97 | 0.0 |
-| Held noise, .noise estimate plus kT/Cs (uV rms) | budget 130 | 313 | 357 | 266 | 277 |
+The table gives the figures of the sign-off run `make check` (`signoff run
+signoff/decant-hold.toml`) on commit f568f5a, with the extracted
+ota_core and every other block as schematic transistors with junction
+areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot
+(ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V,
+-40 C). The column "tt, schematic" is from runs of the schematic core, with
+its estimated wire loads, at tt on commit 89bc9dd (`signoff sim
+signoff/decant-hold.toml BENCH --corner tt`), and is blank where that bench
+was not run on that commit. No figure is from a model yet.
 
-The trim DAC ladder (ota_core in unity feedback, 64 codes in one transient)
-was run over 20 mismatch seeds at tt: the largest |DNL| is 0.179 LSB, the
-largest |INL| 0.146 LSB, every code step is positive, and the LSB is 0.490 to
-0.533 mV. With offsets of -9, -5.7, 5.7 and 9 mV planted on the OTA input pair
-at tt, the search ends on codes 47, 41, 22 and 16 and the largest held error is
-0.405 mV.
+| Figure | Limit | tt, schematic | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.253 | 0.216 | 0.196 | 0.222 | 0.235 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.179 | 0.186 | 0.139 | 0.187 | 0.217 |
+| Calibration time from reset release (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 | 54.40 |
+| SFDR, 0.8 Vpp at 171.875 kHz, untrimmed (dB) | ≥ 60 | 100.8 | 94.4 | 84.5 | 89.5 | 89.6 |
+| Settling error 200 ns after the hold edge (mV) | 1.0 |  | 0.131 | 0.135 | 0.107 | 0.108 |
+| Supply current at 2 MS/s (uA) | 600 |  | 258.1 |  |  |  |
+| OTA gain, lowest over 0.4 to 1.2 V out (dB) | ≥ 60 | 69.2 | 69.7 | 66.7 | 71.0 | 70.9 |
+| OTA gain-bandwidth with the hold load (MHz) | ≥ 10 | 16.6 | 16.2 | 12.6 | 18.1 | 20.9 |
+| Hold-loop phase margin (deg) | ≥ 60 | 75.5 | 75.1 | 76.4 | 84.2 | 73.2 |
+| Start-up after the 10 us supply ramp (us) | 5 |  | 0.80 | 1.62 | 2.45 | 0.00 |
+| Held noise, .noise estimate plus kT/Cs (uV rms) | 130 | 168 | 166 | 189 | 145 | 153 |
+| Largest held error with -9 to 9 mV planted (mV) | 1.5 |  | 0.163 |  |  |  |
 
-The trim search was run on five mismatch draws at tt by
-`signoff sim sweeps/convert-seeds.toml convert --corner tt` on commit c9f0725
-(schematic, seeds 1 to 5 of signoff's fixed sequence, outside CI). The
-untrimmed offset is the held error at 0.8 V with the code at 32 and the half
-cell off, before reset is released.
+The noise line is an estimate: ngspice's devices are silent in a transient,
+so the ota bench runs .noise on the OTA in the hold loop at 0.8 V with the
+2 pF SAR load and adds kT/Cs. It leaves out the noise that the switches
+sample and the latch. It misses the 130 uV of the plan's budget after three
+recorded attempts (design notes, section 2) and stays in signoff/pending.
 
-| Seed | Untrimmed offset (mV) | Final code | Held error at 0.8 V (mV) | Largest error, 0.4 to 1.2 V (mV) |
+### 2.2 Trim DAC
+
+The trim DAC ladder (ota_core in unity feedback, 64 codes in one transient,
+pure binary coding) was run over 20 mismatch seeds at tt in both views. The
+table gives the largest figure of the 20 seeds.
+
+| View and run | Largest DNL (LSB) | Largest INL (LSB) | Monotonic | Step (mV) |
 |---|---|---|---|---|
-| 1 | -3.089 | 37 | -0.190 | 0.288 |
-| 2 | -0.676 | 33 | 0.088 | 0.202 |
-| 3 | -0.742 | 33 | 0.032 | 0.143 |
-| 4 | 0.192 | 31 | -0.083 | 0.181 |
-| 5 | -0.687 | 33 | 0.102 | 0.219 |
+| Extracted, `signoff run signoff/decant-hold-core.toml` on commit f568f5a | 0.176 | 0.134 | all 20 | 0.371 to 0.551 |
+| Schematic, `signoff sim signoff/decant-hold.toml dnl --corner tt` on commit 89bc9dd | 0.161 | 0.121 | all 20 | 0.380 to 0.569 |
 
-Open items, among them the held noise above its budget, the trim's drift with
-temperature and the parts not built yet (model, logic bench, flow, layout and
-faults), are listed in signoff/pending.
+The step spreads by about 10% sigma from the replica's own offset, as the
+review of the replica bias predicted (doc/design_review.rst, section 4).
 
+### 2.3 Trim held across temperature
+
+`make cal-sweep` plants an offset on the input pair, runs the search at one
+temperature extreme, then holds 0.8 V at the other with the code carried
+over, at ss (1.62 V) and ff (1.98 V). The table gives the run of commit
+cf808f6 (runs/cal-sweep.txt), extracted core, with the input pair drawn in
+5 um fingers as it then was (section 2.6).
+
+The largest held error is 0.57 mV at ss and 1.18 mV at ff, against the
+row cal_sweep's 1.5 mV.
+
+| Process, supply | Trim at | Hold at | Planted offset (mV) | Code | Error at trim (mV) | Held error (mV) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V | -40 C | 125 C | -7.5 | 47 | +0.242 | +0.572 |
+| ss, 1.62 V | -40 C | 125 C | +0.0 | 33 | +0.151 | +0.018 |
+| ss, 1.62 V | -40 C | 125 C | +7.5 | 19 | +0.041 | -0.558 |
+| ss, 1.62 V | 125 C | -40 C | -7.5 | 46 | +0.052 | -0.254 |
+| ss, 1.62 V | 125 C | -40 C | +0.0 | 33 | +0.019 | +0.151 |
+| ss, 1.62 V | 125 C | -40 C | +7.5 | 20 | -0.034 | +0.536 |
+| ff, 1.98 V | -40 C | 125 C | -7.5 | 45 | -0.197 | -0.602 |
+| ff, 1.98 V | -40 C | 125 C | +0.0 | 33 | +0.173 | -0.596 |
+| ff, 1.98 V | -40 C | 125 C | +7.5 | 20 | -0.044 | -1.179 |
+| ff, 1.98 V | 125 C | -40 C | -7.5 | 46 | -0.043 | +0.336 |
+| ff, 1.98 V | 125 C | -40 C | +0.0 | 34 | -0.036 | +0.706 |
+| ff, 1.98 V | 125 C | -40 C | +7.5 | 22 | -0.057 | +1.032 |
+
+With no offset planted, the held value at ff still moves by 0.6 to 0.7 mV
+between the two temperatures. That part is not the trim step's but the held
+value's own change with temperature at ff and 1.98 V (the untrimmed OTA's
+offset drift, finite gain and pedestal together), which this run does not
+separate. The trim step moves the planted parts by a further 0.58 mV at
+most.
+
+### 2.4 Mismatch
+
+`make corners SEEDS=20` was run on commit 3a1ba92 (schematic core with
+estimated wire loads) and stopped after the tt corner, because the machine
+was shared with the cal-sweep and signoff's 20-minute limit voided the
+nominal run and samples 1 to 7 (runs/corners.txt). The 13 samples that
+finished give an untrimmed offset of -3.54 to +2.94 mV, final codes of 25 to
+39, a held error at 0.8 V of -0.263 to +0.214 mV and a largest error over
+0.4, 0.8 and 1.2 V of 0.328 mV, with calibration done in 54.40 us. The
+ss_hot, ss_cold and ff_cold corners over 20 seeds were not run, which
+signoff/pending lists.
+
+### 2.5 Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of
+the specification's ranges, with the passives on the opposite side:
+ss_hv_cold (ss, 1.98 V, -40 C, low res and cap) and ff_lv_hot (ff, 1.62 V,
+125 C, high res and cap). The table gives the run of commit 935bcc8
+(runs/crossings.txt), extracted core.
+
+| Bench, figure | Limit | ss_hv_cold | ff_lv_hot |
+|---|---|---|---|
+| switch, Ron of the input switch over 0.4 to 1.2 V (ohm) | 200 | 77.0 | 131.3 |
+| switch, Ron of S_f (ohm) | 200 | 77.0 | 132.6 |
+| switch, pedestal on x (mV) | 0.25 | 0.0069 | 0.0010 |
+| switch, highest voltage across a device (V) | | 2.097 | 1.712 |
+| latch, decision for 1 mV (ns) | 100 | 3.98 | 6.21 |
+| latch, holds both decisions | 1 | 1 | 1 |
+| bias, unit current (nA) | | 158.0 | 112.7 |
+| bias, vbpd sink margin (mV) | ≥ 0 | 475 | 356 |
+| ota, lowest gain over 0.4 to 1.2 V out (dB) | ≥ 60 | 71.8 | 61.9 |
+| ota, gain-bandwidth (MHz) | ≥ 10 | 21.7 | 12.0 |
+| ota, hold-loop phase margin (deg) | ≥ 60 | 71.9 | 78.0 |
+| ota, tail margin above saturation (mV) | ≥ 0 | 490 | 489 |
+| ota, held noise estimate (uV rms) | 130 | 149 | 193 |
+| dnl, largest DNL, nominal devices (LSB) | 0.5 | 0.014 | 0.006 |
+| dnl, step (mV) | | 0.472 | 0.492 |
+
+Every row holds at both crossings but the noise estimate. The first layout
+gave 59.2 dB at ff_lv_hot, which the redrawn input pair mended (design notes,
+section 6). The boot switch's internal overshoot of about 6% above the
+supply is the open item of section 2.7.
+
+### 2.6 Layout
+
+![ota_core layout](doc/ota_core_layout.png)
+
+ota_core is 159 by 106 um (16,823 um2). The OTA column is on the left: M6,
+the mirror load (dummy, M3, M4, M4, M3, dummy), the input pair in the same
+order with 10 um fingers in its own n-well on the tail, M5 and M7, and the
+Cc MIM with Rz on top. The trim array on the right holds the 97 units and
+the 32 reference units of pfet_01v8 1/20 um in 5 by 35 cells, with bit 0 at
+the centre and every other group in pairs mirrored through it, inside a ring
+of 78 dummy units. The steering switches, bit inverters and dump diode sit
+below. The core configuration (`signoff run signoff/decant-hold-core.toml`)
+finds no DRC error in KLayout or Magic, matches 136 devices and 14 ports in
+LVS and extracts 2300 fF of wiring. The picture is drawn by
+layout/plot_layout.py from the GDS that `make core` writes.
+
+### 2.7 Open items
+
+Items not met or not built yet are listed with their reasons in
+signoff/pending, which `make check` prints. They are the held noise
+estimate, the plan's 70 dB gain target (the specification's 60 dB is met),
+short overshoots inside the boot switch, the corners run over 20 seeds at
+ss_hot, ss_cold and ff_cold, and the parts not built yet: the real-number
+model, its comparison with the transistors, the logic bench and reset test,
+the OpenROAD flow of trim_sar, the datasheet, two of the four planted faults
+and the make target model.
 
 ## 3 Use
 
 The IP needs the SKY130 kit under PDK_ROOT, ngspice 45 with d_cosim, Icarus
-Verilog, tclsh and signoff, the project's sign-off command. The commands are:
+Verilog, tclsh, Magic, Netgen, KLayout and signoff, the project's sign-off
+command. The commands are listed in the following table.
 
-```
-make typ      # whole circuit at typical: convert, sfdr, settle and supply
-make check    # tcltest cases, then signoff run on every configuration in signoff/
-```
+| Command | Runs |
+|---|---|
+| `make typ` | whole circuit at typical: convert, sfdr, settle and supply |
+| `make check` | tcltest cases, then `signoff run` on every configuration in signoff/ |
+| `make core` | draws ota_core, runs its configuration and redraws the layout picture |
+| `make corners SEEDS=20` | convert over SEEDS seeds at every corner, dnl over SEEDS at tt, every other bench at every corner |
+| `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make cal-sweep` | trim at one temperature extreme, hold at the other |
 
-`make check` is the test command that CI runs. `make corners SEEDS=20` runs
-every transistor bench at every corner, with mismatch seeds where a row asks
-for them, and keeps its figures under runs/. signoff is a tool the project
+`make check` is the test command that CI runs. The run targets write their
+figures, with the date and commit, to runs/. signoff is a tool the project
 needs and does not contain; only its last line SIGNOFF PASS is signed off.
-Items not met yet are listed with their reasons in signoff/pending, which
-`make check` prints.
 
 The design review is in doc/design_review.rst and the failures met while
 designing are in doc/design_notes.rst.
