@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first-cut circuit was built, with its
-cause and its fix. Every figure is from a schematic simulation, made by
+Each entry is a failure met while the circuit and its layout were built,
+with its cause and its fix. Every figure is from a schematic simulation, made by
 ``signoff sim signoff/decant-hold.toml BENCH --corner CORNER`` with the bench
 and corner named beside it, unless the entry names another run.
 

@@ -178,9 +178,10 @@ Cc MIM with Rz on top. The trim array on the right holds the 97 units and
 the 32 reference units of pfet_01v8 1/20 um in 5 by 35 cells, with bit 0 at
 the centre and every other group in pairs mirrored through it, inside a ring
 of 78 dummy units. The steering switches, bit inverters and dump diode sit
-below. The core configuration (`signoff run signoff/decant-hold-core.toml`)
-finds no DRC error in KLayout or Magic, matches 136 devices and 14 ports in
-LVS and extracts 2300 fF of wiring. The picture is drawn by
+below. In the sign-off run on commit f568f5a the core configuration
+(`signoff run signoff/decant-hold-core.toml`) finds no DRC error in KLayout
+or Magic, matches 136 devices and 14 ports in LVS and extracts 2300 fF of
+wiring. The picture is drawn by
 layout/plot_layout.py from the GDS that `make core` writes.
 
 ### 2.7 Open items
