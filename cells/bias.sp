@@ -50,7 +50,8 @@ XMN3  vbpd  rb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6.4 l=8 ad=1.86 as=1
 * dV, VCM/22 from a divider of equal res_high_po units
 * ----------------------------------------------------------------------
 
-* 25 mV, about 10% of the replica's offset sigma; about 3.4 uA from VCM
+* 25 mV, so the replica's own offset (about 2.6 mV sigma) moves the step by
+* about 10%; about 3.4 uA from VCM
 XDT01 vcm   vlo   vss   sky130_fd_pr__res_high_po w=1 l=20
 XDB01 vlo   dv01  vss   sky130_fd_pr__res_high_po w=1 l=20
 XDB02 dv01  dv02  vss   sky130_fd_pr__res_high_po w=1 l=20

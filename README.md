@@ -174,15 +174,15 @@ supply is the open item of section 2.7.
 ota_core is 159 by 106 um (16,823 um2). The OTA column is on the left: M6,
 the mirror load (dummy, M3, M4, M4, M3, dummy), the input pair in the same
 order with 10 um fingers in its own n-well on the tail, M5 and M7, and the
-Cc MIM with Rz on top. The trim array on the right holds the 97 units and
-the 32 reference units of pfet_01v8 1/20 um in 5 by 35 cells, with bit 0 at
-the centre and every other group in pairs mirrored through it, inside a ring
-of 78 dummy units. The steering switches, bit inverters and dump diode sit
+Cc MIM with Rz on top. The trim array on the right holds the 97 units of
+pfet_01v8 1/20 um (63 binary units, the two half-step units and the 32
+reference units) in 5 by 35 cells, with bit 0 at the centre and every other
+group in pairs mirrored through it, inside a ring of 78 dummy units. The steering switches, bit inverters and dump diode sit
 below. In the sign-off run on commit f568f5a the core configuration
 (`signoff run signoff/decant-hold-core.toml`) finds no DRC error in KLayout
 or Magic, matches 136 devices and 14 ports in LVS and extracts 2300 fF of
-wiring. The picture is drawn by
-layout/plot_layout.py from the GDS that `make core` writes.
+wiring. The picture is drawn by layout/plot_layout.py from the GDS that
+`make core` writes.
 
 ### 2.7 Open items
 
