@@ -9,7 +9,7 @@ CORNERS  := tt ss_hot ss_cold ff_cold
 BENCHES  := convert sfdr settle supply startup ota dnl switch latch bias
 RUNS     := runs
 
-.PHONY: all build typ test check corners crossings cal-sweep clean
+.PHONY: all build typ test check corners crossings cal-sweep model clean
 
 all: build
 
@@ -17,11 +17,17 @@ all: build
 # Build
 # ----------------------------------------------------------------------
 
-build: build/rtl/trim_sar.vvp build/gds/ota_core.gds
+build: build/rtl/trim_sar.vvp build/gl/trim_sar.vvp build/gds/ota_core.gds
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Gate-level image from the flow's synthesis, and the flow itself
+include flow/flow.mk
+
+# Datasheet plots from a sign-off run
+include doc/plots.mk
 
 # ----------------------------------------------------------------------
 # Whole circuit at typical
@@ -64,7 +70,7 @@ check: test
 # First lines of a run record: the command, the date and the commit
 record_head = { echo "make $(1)"; \
     date -u +"run of %Y-%m-%d %H:%M UTC"; \
-    echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout meas rtl signoff sweeps || echo ' with local changes')"; }
+    echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches layout meas model rtl signoff sweeps || echo ' with local changes')"; }
 
 # Every transistor bench at every corner: convert over SEEDS mismatch
 # samples at each corner, dnl over SEEDS at tt, the rest once a corner.
@@ -104,6 +110,18 @@ cal-sweep: build
 	    signoff sim sweeps/cal-sweep.toml cal_sweep --corner $$corner --out build/cal-sweep/$$corner 2>&1 | tee -a $$record; \
 	    cat build/cal-sweep/$$corner/spec/cal_sweep/$$corner/command.log >> $$record; \
 	done
+
+# Block runs and the real-number model over SEEDS samples at each corner,
+# then the model against the transistors at tt
+model: build
+	mkdir -p $(RUNS)
+	record=$(RUNS)/model.txt; \
+	$(call record_head,$@ SEEDS=$(SEEDS)) > $$record; \
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples $(SEEDS) --out build/model/$$corner 2>&1 | tee -a $$record; \
+	done; \
+	signoff sim $(CONFIG) model_check --corner tt --out build/model/check 2>&1 | tee -a $$record; \
+	cat build/model/check/spec/model_check/tt/command.log >> $$record
 
 # ----------------------------------------------------------------------
 # Drawn core

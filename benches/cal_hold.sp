@@ -1,10 +1,10 @@
-* cal_hold: whole circuit holding 0.8 V with a code carried from a search
+* cal_hold: whole circuit holding 0.8, 0.4 and 1.2 V with a fixed code
 * ======================================================================
 * cal_hold.sp  Held error with a fixed trim code
 * ======================================================================
 
-* Run by benches/cal_sweep.tcl, which supplies the model trim_sar_cosim
-* (code_hold with the carried code) and the planted offset.
+* Run by benches/cal_sweep.tcl and benches/model_check.tcl, which supply
+* the model trim_sar_cosim (code_hold with the code) and any planted offset.
 
 .include cells/decant_hold.sp
 
@@ -23,7 +23,7 @@ CCM    vcm    0      10p
 * Input, clock and phases
 * ----------------------------------------------------------------------
 
-VIN    vins   0      0.8
+VIN    vins   0      pwl(0 0.8 3u 0.8 3.01u 0.4 4u 0.4 4.01u 1.2)
 RIN    vins   vin    1k
 .include benches/phases.inc
 VRST   srst   0      0
@@ -37,16 +37,27 @@ XDUT   vdd 0 vin vcm ibias vout clk rst_n p1 p1e p1r p2 done decant_hold
 CSAR   vout   0      2p
 
 * ----------------------------------------------------------------------
-* Tenth hold, at the SAR's sampling instant
+* Held values at the ends of the code range still move by 0.2 mV one
+* period after the start (code 63 at tt), so the first hold is read after
+* 3 us and the others on their second period.
 * ----------------------------------------------------------------------
 
+
+* sparse solver, a quarter faster on the extracted core
+.option klu
 .control
 set num_threads=1
 save v(vout)
-tran 1n 5u
-meas tran vm find v(vout) at=4.94u
-let err_mid = (vm - 0.8)*1000
+tran 5n 5u
+meas tran vm find v(vout) at=2.94u
+meas tran vl find v(vout) at=3.94u
+meas tran vh find v(vout) at=4.94u
+let err_mid  = (vm - 0.8)*1000
+let err_low  = (vl - 0.4)*1000
+let err_high = (vh - 1.2)*1000
 echo "held_error_mv = $&err_mid"
+echo "low_error_mv = $&err_low"
+echo "high_error_mv = $&err_high"
 .endc
 
 .end

@@ -38,10 +38,7 @@ foreach temp [dict keys $extreme] {
         set code [expr {int([command::figure $log final_code])}]
         dict set codes $temp $offset $code
 
-        set image [file join $dir code_$code.vvp]
-        exec iverilog -g2012 -P code_hold.CODE=$code -o $image \
-            [file join $command::root benches code_hold.sv]
-        set model ".model trim_sar_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=0.2n"
+        set model [command::code_model $dir $code]
         dict set decks [run_name hold $temp $offset] \
             [command::deck benches/cal_hold.sp [command::header [dict get $extreme $temp]] \
                  [list $model] [command::plant xdut.xcore $offset]]

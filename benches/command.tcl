@@ -81,6 +81,15 @@ proc command::deck {bench header {models {}} {before_tran {}}} {
     return "* [file tail $bench] run by a command bench\n$header\n.include $netlist\n[join $models \n]\n$body\n"
 }
 
+# The model line that makes the top level's search hold a fixed code
+proc command::code_model {dir code} {
+    variable root
+    set image [file join $dir code_$code.vvp]
+    exec iverilog -g2012 -P code_hold.CODE=$code -o $image \
+        [file join $root benches code_hold.sv]
+    return ".model trim_sar_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=0.2n"
+}
+
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------

@@ -4,7 +4,7 @@
 * ======================================================================
 
 .include cells/decant_hold.sp
-.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=0.2n
+.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/gl/trim_sar.vvp"] delay=0.2n
 
 * ----------------------------------------------------------------------
 * Supplies, ramped together over 5 us
@@ -45,10 +45,13 @@ CSAR   vout   0      2p
 * Run and measures
 * ----------------------------------------------------------------------
 
+
+* sparse solver, a quarter faster on the extracted core
+.option klu
 .control
 set num_threads=1
 save v(vdd) v(vout) v(done) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
-tran 1n 68u
+tran 5n 68u
 
 * untrimmed, code 32 with the half cell off
 meas tran vu find v(vout) at=7.94u

@@ -4,7 +4,7 @@
 * ======================================================================
 
 .include cells/decant_hold.sp
-.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=0.2n
+.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/gl/trim_sar.vvp"] delay=0.2n
 
 * ----------------------------------------------------------------------
 * Supplies and references
@@ -65,10 +65,14 @@ CSAR   vout   0      2p
 * Error 200 ns after each hold edge, against the end of the long hold
 * ----------------------------------------------------------------------
 
+
+* sparse solver, a quarter faster on the extracted core
+.option klu
 .control
 set num_threads=1
 save v(vout)
 tran 0.5n 6u
+write settle.raw v(vout)
 meas tran rise_at  find v(vout) at=2.4412u
 meas tran rise_end find v(vout) at=3.95u
 meas tran fall_at  find v(vout) at=4.4412u

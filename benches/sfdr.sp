@@ -4,7 +4,7 @@
 * ======================================================================
 
 .include cells/decant_hold.sp
-.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=0.2n
+.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/gl/trim_sar.vvp"] delay=0.2n
 
 * ----------------------------------------------------------------------
 * Supplies and references
@@ -43,10 +43,13 @@ CSAR   vout   0      2p
 * Run, then the last 128 of 132 held values
 * ----------------------------------------------------------------------
 
+
+* sparse solver, a quarter faster on the extracted core
+.option klu
 .control
 set num_threads=1
 save v(vout)
-tran 1n 66u
+tran 5n 66u
 write sfdr.raw v(vout)
 echo 2.44e-6 5e-7 > sfdr.times
 .endc

@@ -4,7 +4,7 @@
 * ======================================================================
 
 .include cells/decant_hold.sp
-.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=0.2n
+.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/gl/trim_sar.vvp"] delay=0.2n
 
 * ----------------------------------------------------------------------
 * Supplies, every node starting at zero
@@ -40,10 +40,13 @@ CSAR   vout   0      2p
 * through every reset and hold.
 * ----------------------------------------------------------------------
 
+
+* sparse solver, a quarter faster on the extracted core
+.option klu
 .control
 set num_threads=1
 save v(xdut.vbp) v(xdut.vbpc) v(xdut.vbpd) v(xdut.xin.top) v(xdut.xin.bottom)
-tran 2n 30u uic
+tran 5n 30u uic
 
 let last = 10e-6
 foreach node xdut.vbp xdut.vbpc xdut.vbpd

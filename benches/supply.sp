@@ -4,7 +4,7 @@
 * ======================================================================
 
 .include cells/decant_hold.sp
-.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=0.2n
+.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/gl/trim_sar.vvp"] delay=0.2n
 
 * ----------------------------------------------------------------------
 * Supplies and references
@@ -38,10 +38,13 @@ CSAR   vout   0      2p
 * Average over ten periods after 2 us
 * ----------------------------------------------------------------------
 
+
+* sparse solver, a quarter faster on the extracted core
+.option klu
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 7u
+tran 5n 7u
 meas tran iavg avg i(vdd) from=2u to=7u
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"

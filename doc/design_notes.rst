@@ -198,6 +198,13 @@ unit, ngspice rejecting a step by 27 ps made the co-simulation print "time
 reversal", which voids the run. The module's time precision is now 1 ns, the
 same as its unit, so steps rejected by less than 1 ns pass.
 
+**The gate-level search stopped the run on a time reversal.** The kit's
+Verilog cell models declare a 1 ps precision, so the image of the
+synthesised trim_sar took that precision, and d_cosim stopped convert at
+2.5 us when ngspice rejected a step by 27 ps, as the RTL once did. The make
+rule compiles a run-time copy of the cell models with a 1 ns precision, and
+fails if the image's precision is finer.
+
 5 Benches
 ---------
 
@@ -235,6 +242,16 @@ the first background job into the run folder. The other five ngspice runs
 started in the project root, found no deck and left empty logs, and the bench
 failed on the missing log. The folder change is now a line of its own.
 
+**The dnl bench was the largest share of CI.** Stepping the 64 codes in a
+64 us transient cost about two CPU-minutes a seed on the extracted core, 40
+seeds in all over the two configurations. The bench now sweeps one code
+source through behavioural bit sources in a dc sweep, which reads the same
+static levels in 12 s a seed. Over the 20 seeds of the core configuration
+at tt, the dc sweep gives the same largest DNL (0.176 LSB, seed 8), INL of
+0.033 to 0.136 LSB against 0.032 to 0.134 LSB and the same step range of
+0.371 to 0.551 mV (``signoff sim signoff/decant-hold-core.toml dnl --corner
+tt``, against the sign-off run on commit 297232e).
+
 6 Layout
 --------
 
@@ -262,3 +279,34 @@ fingers of 10 um a device, and the extracted core gives 61.9 dB there.
 **Magic exits 0 after a script error.** A draw that stopped on an error
 would have left the previous GDS in place for the checks. The make rule
 deletes the GDS first and checks that a new one exists.
+
+7 Model and logic
+-----------------
+
+**The dc gain overstated the held gain error four times.** The first model
+took its gain from dc operating points of the static hold (70 dB at tt, a
+held error falling by 0.28 mV for every volt of input). The switching hold
+block at code 32 (benches/model_step.sp at tt) falls by only 0.08 mV/V, and
+the whole circuit holding the same code (benches/cal_hold.sp) by 0.07 mV/V,
+so the first model missed the transistors by 0.16 mV at 1.2 V. The held
+value also remembers the sample before it: one period after a 0.4 V step it
+still differs by 0.02 to 0.04 mV from its value two periods after (the same
+bench with one period a level). The cause is not traced yet. A bias node
+with a time constant near one period, driven by the output's swing, would
+give both. The model now takes the held value's gain from the switching
+hold, measured on the second period at each level, and keeps the dc gain for
+the search, where the OTA integrates open loop.
+
+**Icarus read the parameter file into defaults.** A case statement on a
+string variable failed at run time with "%cmp/u operand width mismatch",
+and the model went on with its default parameters. The loader now compares
+with if and else, and the model bench fails on any line from vvp that names
+an error.
+
+**The code sweep was the slowest block run.** Altering six bit sources and
+running op for each code took 0.5 s a code on the extracted core at tt. One
+swept source now carries the code and behavioural sources turn it into
+bits, so a dc sweep starts each code from the previous solution. The whole
+deck still took 47 s of CPU on the loaded machine, and 19 s with KLU as the
+matrix solver, with the same figures to the last digit. The switching hold
+took 25 s, and 20 s with KLU.

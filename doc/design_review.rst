@@ -43,8 +43,8 @@ The ten findings of the plan review are listed in the following table.
      - Bench ota prints the tail's margin above saturation, 135 mV at
        ss_cold with the 40 uA tail and the extracted core (sign-off run on
        commit f568f5a), held by row tail_headroom. The spread of the untrimmed
-       offset over 20 seeds needs the model (row untrimmed_offset), which is
-       not built yet and is listed in signoff/pending.
+       offset over 20 seeds at every corner is row untrimmed_offset of the
+       real-number model (``make model``, runs/model.txt).
    * - 3
      - A PMOS-input StrongARM rests low, so a NAND latch behind it reads 1
        after every precharge and the search keeps every bit.
@@ -115,8 +115,9 @@ The ten findings of the plan review are listed in the following table.
      - p1r ends at 150 ns, 60 ns before p1e, and S_x is 1/0.15 um.
      - Bench convert at ss_cold on the extracted core: held error 0.187 mV
        at 0.8 V, largest error 0.222 mV over 0.4, 0.8 and 1.2 V (sign-off
-       run on commit f568f5a). The model_agreement row needs the model, not
-       built yet.
+       run on commit f568f5a). Row model_agreement compares the model with
+       the whole circuit holding nine codes at 0.4, 0.8 and 1.2 V
+       (``make model``, runs/model.txt).
    * - 10
      - CI time had no budget.
      - medium
@@ -143,19 +144,21 @@ Each was checked with the shortest run that shows it.
        by the change of the LSB times its untrimmed offset, and no row trims
        and holds at opposite temperatures.
      - high
-     - Open. Iu from a replica of the input pair was worked out and reviewed
-       (section 3), and the review showed it still drifts too far, so it is
-       not built yet.
-     - The same dc runs give 0.385 mV at ss_cold and 0.596 mV at ss_hot,
-       so a 7.5 mV offset drifts by about 4.1 mV. Listed in signoff/pending (trim_drift, make_cal_sweep).
+     - Iu from a replica of the input pair at its current density, built as
+       reviewed in section 4.
+     - With a fixed Iu, dc runs gave 0.385 mV at ss_cold and 0.596 mV at
+       ss_hot, so a 7.5 mV offset drifted by about 4.1 mV. ``make
+       cal-sweep`` on commit cf808f6 holds within 1.18 mV (row cal_sweep,
+       runs/cal-sweep.txt).
    * - 2
      - Held error and hold settling are judged only on the schematic, while
        the specification binds them on the extracted core.
      - high
      - convert and settle must run with the extracted ota_core in place once
        the core is drawn.
-     - Not built yet: listed in signoff/pending (extracted_held_error,
-       extracted_settling).
+     - Done: convert and settle simulate the extracted ota_core, held error
+       0.139 to 0.217 mV and settling 0.107 to 0.135 mV over the corners
+       (sign-off run on commit f568f5a).
    * - 3
      - A row with only a maximum passes a large negative settling or range
        error.

@@ -1,0 +1,498 @@
+.. ======================================================================
+.. datasheet.rst  Datasheet of the decant-hold sample-and-hold
+.. ======================================================================
+
+decant-hold sample-and-hold
+===========================
+
+1 Description
+-------------
+
+decant-hold is the sample-and-hold in front of the sense ADC of a buck-boost
+power-management chip, built on SKY130 with 1.8 V devices. It samples a
+divided output or battery voltage of 0.4 to 1.2 V at 2 MS/s and hands the SAR
+a held value within 1.5 mV of its input, over a supply of 1.62 to 1.98 V and
+a temperature of -40 to 125 C.
+
+A bootstrapped switch tracks the input onto a 2 pF MIM capacitor (Cs), which
+is then flipped around a two-stage Miller OTA, so the gain is one with no
+capacitor ratio. The OTA's offset is trimmed once at power-up by a 6-bit
+current-steering DAC in its first stage. The code is found by a
+successive-approximation search that reuses the hold's reset switch, a
+StrongARM latch and the logic block trim_sar. The trim step is taken from a
+replica of the input pair, so it follows the pair's gm over temperature and
+is a fixed fraction of VCM. The OTA and its trim DAC form ota_core, which is
+drawn in common centroid.
+
+The block diagram shows the signal path and the calibration loop.
+
+::
+
+               p1                                 p2
+   vin ──[ boot switch ]── a ───────────────────[ S_f ]──────┬── vout ──► SAR, 2 pF
+                           │                                 │
+                         Cs 2 pF                             │
+                           │        p1e                      │
+                           x ──┬──[ S_x ]── vcm         p1r  │
+                               ├─────────────────────[ S_r ]─┤
+                               │                             │
+                               └──(−)[ OTA ]─────────────────┘
+                          vcm ─────(+)[     ]◄── [ trim DAC ]◄── code[5:0], half
+   vcm, ibias ──► [ bias ] ──► vbp, vbpd ──► OTA, trim DAC
+   vout, vcm ───► [ latch ] ──► cmp ──► [ trim_sar ] ──► code, half, strobe,
+                                                         phases, done
+
+2 Pins
+------
+
+The pins of the top-level subcircuit decant_hold are listed in the following
+table. The phase inputs pass through trim_sar, which overrides them while it
+calibrates (section 5). Logic levels are those of vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - Analog and logic supply
+   * - vss
+     - ground
+     - Ground
+   * - vin
+     - analog in
+     - Input, sampled while p1 is high
+   * - vcm
+     - analog in
+     - Common-mode reference of the OTA and the latch, and the reference of
+       the trim step
+   * - ibias
+     - analog in
+     - Reference current into an NMOS diode to vss
+   * - vout
+     - analog out
+     - Held value while p2 is high, at VCM while p1r is high
+   * - clk
+     - logic in
+     - Clock of trim_sar
+   * - rst_n
+     - logic in
+     - Reset, active low. Calibration starts at the first rising clk edge
+       after release.
+   * - p1
+     - logic in
+     - Track phase, closes the input switch
+   * - p1e
+     - logic in
+     - Closes S_x (x to vcm), opens before p1 for bottom-plate sampling
+   * - p1r
+     - logic in
+     - Closes S_r (x to vout), resets the hold loop
+   * - p2
+     - logic in
+     - Hold phase, closes S_f (a to vout)
+   * - done
+     - logic out
+     - High once the trim code is complete and latched, until the next reset
+
+rst_n must stay low across at least one rising clk edge and must be released
+clear of a rising edge to meet the recovery time of trim_sar's registers.
+
+3 Operating conditions
+----------------------
+
+The conditions under which the results of section 4 hold are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Input, vin
+     - 0.4
+     -
+     - 1.2
+     - V
+   * - Sample rate
+     -
+     - 2
+     -
+     - MS/s
+   * - clk frequency, 50% duty
+     -
+     - 2
+     -
+     - MHz
+   * - VCM
+     -
+     - 0.55
+     -
+     - V
+   * - Bias current into ibias
+     -
+     - 10
+     -
+     - uA
+   * - Load on vout (SAR input)
+     -
+     - 2
+     -
+     - pF
+   * - Source resistance at vin
+     -
+     - 1
+     -
+     - kohm
+
+The testbenches drive the phases within each 500 ns period as in the
+following table, with times taken from the rising edge of clk. The SAR can
+take the held value from 200 ns after p2 rises until p2 falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Phase
+     - High from (ns)
+     - High until (ns)
+     - Switch closed
+   * - p1r
+     - 0
+     - 150
+     - S_r
+   * - p1e
+     - 0
+     - 210
+     - S_x
+   * - p1
+     - 0
+     - 220
+     - input switch
+   * - p2
+     - 240
+     - 490
+     - S_f
+
+4 Results
+---------
+
+Every figure comes from one of the runs in the following table. In every
+run the blocks other than ota_core are schematics with estimated wire loads,
+and in runs A to C trim_sar is co-simulated from its RTL in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 14 36
+
+   * - Run
+     - Command
+     - Commit
+     - View
+   * - A
+     - ``signoff run signoff/decant-hold.toml`` (sign-off, ``make check``)
+     - 297232e
+     - ota_core extracted
+   * - B
+     - ``signoff run signoff/decant-hold-core.toml`` (sign-off, ``make check``)
+     - 297232e
+     - ota_core extracted, bias schematic as fixture
+   * - C
+     - ``make cal-sweep``
+     - cf808f6
+     - ota_core extracted, input pair drawn in 5 um fingers
+   * - D
+     - ``signoff sim signoff/decant-hold.toml settle --corner tt --out build/plots/settle``
+     - 297232e with local changes
+     - ota_core extracted
+
+The corners are tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C), ss_cold
+(ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C), with high resistors and
+capacitors at ss and low ones at ff. The results of the specification's rows
+at each corner are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 10 6 10 10 10 10
+
+   * - Row (unit)
+     - Limit
+     - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Largest held error at 0.4, 0.8 and 1.2 V after trim (mV)
+     - 1.5
+     - A
+     - 0.216
+     - 0.196
+     - 0.222
+     - 0.235
+   * - Held error at 0.8 V after trim (mV)
+     - ±1.5
+     - A
+     - 0.186
+     - 0.139
+     - 0.187
+     - 0.217
+   * - Trim DAC DNL, largest of 20 seeds (LSB)
+     - 0.5
+     - B
+     - 0.176
+     -
+     -
+     -
+   * - SFDR, 0.8 Vpp at 171.875 kHz, no trim (dB)
+     - ≥ 60
+     - A
+     - 94.4
+     - 84.5
+     - 89.5
+     - 89.6
+   * - Settling error 200 ns after the hold edge (mV)
+     - 1.0
+     - A
+     - 0.131
+     - 0.135
+     - 0.107
+     - 0.108
+   * - Calibration time from reset release (us)
+     - 60
+     - A
+     - 54.40
+     - 54.40
+     - 54.40
+     - 54.40
+   * - Supply current at 2 MS/s (uA)
+     - 600
+     - A
+     - 258.1
+     -
+     -
+     -
+   * - OTA gain, lowest over 0.4 to 1.2 V out (dB)
+     - ≥ 60
+     - A
+     - 69.7
+     - 66.7
+     - 71.0
+     - 70.9
+   * - OTA gain-bandwidth with the hold load (MHz)
+     - ≥ 10
+     - A
+     - 16.2
+     - 12.6
+     - 18.1
+     - 20.9
+   * - Hold-loop phase margin (deg)
+     - ≥ 60
+     - A
+     - 75.1
+     - 76.4
+     - 84.2
+     - 73.2
+   * - Start-up after the 10 us supply ramp (us)
+     - 5
+     - A
+     - 0.80
+     - 1.62
+     - 2.45
+     - 0.00
+
+**Not yet run:** the rows of the real-number model, held_error_model (±1.5 mV
+at 0.8 V over 20 seeds at every corner), untrimmed_offset (reported only) and
+model_agreement (0.3 mV at tt), have no run.
+
+Trim DNL and supply current are specified at tt only. Every one of the 20
+seeds is monotonic, and the largest INL is 0.134 LSB. The SFDR and supply
+current benches hold rst_n low, so the code stays at mid-scale. A start-up
+time of 0.00 us means the bias voltages and the boot capacitor are already
+within 1% of their final values when the ramp ends. The stretch rows are met
+as well: the held error at 0.8 V stays within ±0.75 mV and the SFDR above
+66 dB at every corner.
+
+The held error after trim at each corner is plotted against the input in
+the following figure, from the convert bench of run A.
+
+.. figure:: held_error.png
+
+   Held error after trim against input, four corners (run A)
+
+The spectrum of the 128 held samples of the SFDR bench at tt, relative to
+the fundamental, is shown below (run A). The largest spur is the second
+harmonic at 343.75 kHz.
+
+.. figure:: sfdr_spectrum.png
+
+   Spectrum of the held samples at tt (run A)
+
+The trim DAC's DNL and INL against code for each of the 20 mismatch seeds at
+tt are plotted below, from the dnl bench of run B (ota_core in unity
+feedback, all 64 codes in one transient, endpoint LSB). The largest DNL
+falls at the mid-scale step and the step sizes range from 0.371 to 0.551 mV
+over the seeds.
+
+.. figure:: trim_linearity.png
+
+   DNL and INL of the trim DAC, 20 seeds at tt (run B)
+
+The figure below shows vout and its error against the end of the hold around
+the two hold edges of the settle bench at tt, from run D. Run D differs from
+the sign-off bench in three local changes: the waveform is written to
+settle.raw, trim_sar (held in reset) is co-simulated from its gate-level
+image, and the KLU solver is selected. Its error at 200 ns is 0.131 mV, the
+same as that of run A.
+
+.. figure:: settling.png
+
+   vout and its settling error after the hold edge at tt (run D)
+
+Every plot in this section is generated by doc/plots.tcl (``make plots``)
+from the run folders of runs A, B and D.
+
+5 Calibration
+-------------
+
+The offset trim runs once, after rst_n is released. trim_sar starts the
+search at the first rising clk edge with the code at mid-scale (100000) and
+tries one bit at a time from the MSB down, taking 18 clk cycles per bit. The
+outputs of trim_sar during and after calibration are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Output
+     - During calibration
+     - After calibration
+   * - p1, p2
+     - low, so the input and S_f stay open
+     - follow the p1 and p2 pins
+   * - p1e
+     - high, so x stays at VCM
+     - follows the p1e pin
+   * - p1r
+     - high in the first two cycles of each bit, then low
+     - follows the p1r pin
+   * - strobe
+     - one pulse in the second half of the last cycle of each bit
+     - low
+   * - code[5:0]
+     - the bits found so far and the trial bit
+     - final code
+   * - half, done
+     - low
+     - high
+
+In the first two cycles of each bit S_r closes the OTA around x and sets
+vout to VCM. S_r then opens and the OTA integrates its trimmed offset open
+loop for 16 cycles, with both inputs at VCM. The latch compares vout with
+VCM at the strobe, and the bit is kept when vout is still below VCM. After
+the sixth bit half is asserted, which adds half a step to the final code so
+that the residual offset is centred on the last step. Six bits of 18 cycles
+take 54 us at 2 MHz, and the convert bench of run A measures 54.40 us from
+reset release to done.
+
+The search was checked with offsets of -9, -5.7, 5.7 and 9 mV planted on the
+OTA input pair at tt. The largest held error at 0.4, 0.8 and 1.2 V is
+0.163 mV (run A).
+
+The trim step is a fixed fraction of VCM and not of the pair's gm, so a code
+found at one temperature holds at the other. Run C plants an offset of
+-7.5, 0 or 7.5 mV on the input pair, trims at one temperature extreme and
+holds 0.8 V at the other with the code carried over, at ss (1.62 V) and ff
+(1.98 V). Its held errors are plotted below against the 1.5 mV limit by
+doc/plots.tcl, from the record runs/cal-sweep.txt. The largest is 0.57 mV at
+ss and 1.18 mV at ff.
+
+.. figure:: cal_sweep.png
+
+   Held error after trimming at one temperature extreme and holding at the
+   other (run C)
+
+With no offset planted, the held value at ff still moves by 0.6 to 0.7 mV
+between the two temperatures. That part is the held value's own change with
+temperature at ff and 1.98 V (offset drift, finite gain and pedestal
+together), which run C does not separate from the trim. The trim step moves
+the planted cases by a further 0.58 mV at most. Run C predates the redrawn
+input pair and has not been repeated on the layout of commit 297232e.
+
+6 Noise
+-------
+
+The held noise is an estimate, because ngspice's devices are silent in a
+transient and every row of the specification is a noiseless transient. The
+ota bench runs .noise on the
+OTA in the hold loop at 0.8 V with the 2 pF load and adds kT/Cs (46 uV rms
+at 27 C). Run A gives 166 uV rms at tt, 189 uV at ss_hot, 145 uV at ss_cold
+and 153 uV at ff_cold, so the estimate misses the 130 uV target at every
+corner.
+
+The estimate is not a periodic noise analysis. It leaves out the noise that
+the switches sample beyond kT/Cs (the OTA's own noise, frozen when S_r and
+S_x open), the folding of wideband noise that the sampling causes, and the
+latch, whose noise acts on the trim decisions and not on the held value. Three changes
+lowered the estimate from 313 uV at tt: a filter on vbp, the first stage at
+twice the current with Cc doubled, and the nulling resistor cut to about
+1.5 kohm. The remainder comes from the first-stage load and the second
+stage, whose noise the Miller path carries to vout above the loop's
+bandwidth (Design notes, section 2).
+
+7 Layout
+--------
+
+ota_core is 159 by 106 um. The OTA column is on the left, with the mirror
+load and the input pair in common centroid, the pair in its own n-well, and
+the Cc MIM with Rz on top. The trim array on the right holds 97 units of
+pfet_01v8 1/20 um (63 binary units, two half-step units and 32 reference
+units) with bit 0 at the centre, inside a ring of 78 dummy units. The
+steering switches, bit inverters and dump diode are placed below.
+
+.. figure:: ota_core_layout.png
+
+   Layout of ota_core
+
+The picture is drawn by layout/plot_layout.py (``make core``) from the GDS
+that layout/ota_core.tcl writes. It was made on commit 935bcc8, the last
+commit before 297232e to change the layout. In run B the core has no DRC error in KLayout or Magic, matches 136
+devices and 14 ports in LVS, and extracts 2300 fF of wiring. Antenna rules
+are not run, and density rules are not run on this cell.
+
+8 Open items
+------------
+
+The following items are not met or not built at commit 297232e, as the
+sign-off's pending list (signoff/pending) records them.
+
+* The held noise estimate of 145 to 189 uV rms misses the 130 uV target
+  (section 6).
+* The design plan's 70 dB OTA gain target is missed at tt (69.7 dB), ss_hot
+  (66.7 dB) and at ff, 1.62 V, 125 C (61.9 dB). The specification's 60 dB
+  row is met.
+* The boot switch's internal clock logic sees 5 to 8% above vdd for under
+  1 ns at each clock edge.
+* ``make corners SEEDS=20`` stopped after tt on commit 3a1ba92, so the
+  convert bench over 20 seeds at ss_hot, ss_cold and ff_cold has not run.
+* The real-number model with its testbench, its comparison with the
+  transistors, the self-checking logic bench, the reset test of trim_sar,
+  the OpenROAD flow of trim_sar, the planted faults of the model and of
+  trim_sar, and the make target model are not built yet.

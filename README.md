@@ -38,9 +38,11 @@ The diagram shows the signal path and the calibration loop.
 
 Each analog block is one SPICE subcircuit in cells/. The top level,
 cells/decant_hold.sp, drives every switch gate and code bit from the logic
-through sky130_fd_sc_hd__buf_2 cells. In simulation trim_sar runs in Icarus
-inside ngspice through d_cosim. The layout of ota_core is drawn by
-layout/ota_core.tcl with Magic.
+through sky130_fd_sc_hd__buf_2 cells. In the whole-circuit benches trim_sar
+runs as its synthesised sky130_fd_sc_hd netlist (the OpenROAD flow's
+synthesis, with the kit's Verilog cell models) in Icarus inside ngspice
+through d_cosim. The RTL is simulated in the logic bench. The layout of
+ota_core is drawn by layout/ota_core.tcl with Magic.
 
 ## 2 Results
 
