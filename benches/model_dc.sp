@@ -6,6 +6,17 @@
 .include cells/ota_core.sp
 
 * ----------------------------------------------------------------------
+* Blocks, ahead of every bench device
+* ----------------------------------------------------------------------
+
+* Mismatch is drawn in netlist order, so the blocks come first and in the
+* same order as in model_step.sp, to draw the same devices at each seed.
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
+XCORE  vdd 0 vcm x oo vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
+XIN    vdd 0 vin a off boot_switch
+XHOLD  vdd 0 a x vout vcm off off on flip_hold
+
+* ----------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------
 
@@ -25,10 +36,6 @@ XBOFF  0    0 0 vdrv vdrv off sky130_fd_sc_hd__buf_2
 
 .include benches/code_bits.inc
 
-XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
-XCORE  vdd 0 vcm x oo vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
-XIN    vdd 0 vin a off boot_switch
-XHOLD  vdd 0 a x vout vcm off off on flip_hold
 VIN    vins   0      0.8
 RIN    vins   vin    1k
 CSAR   vout   0      2p

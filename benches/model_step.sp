@@ -6,6 +6,17 @@
 .include cells/ota_core.sp
 
 * ----------------------------------------------------------------------
+* Blocks, ahead of every bench device
+* ----------------------------------------------------------------------
+
+* Mismatch is drawn in netlist order, so the blocks come first and in the
+* same order as in model_dc.sp, to draw the same devices at each seed.
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
+XCORE  vdd 0 vcm x vout vbp vbpd on off off off off off off ota_core
+XIN    vdd 0 vin a g1 boot_switch
+XHOLD  vdd 0 a x vout vcm g1r g1e g2 flip_hold
+
+* ----------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------
 
@@ -36,13 +47,9 @@ XBON   vdrv 0 0 vdrv vdrv on  sky130_fd_sc_hd__buf_2
 XBOFF  0    0 0 vdrv vdrv off sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------
-* Hold block, with the latch's input as part of the load
+* The latch's input as part of the load
 * ----------------------------------------------------------------------
 
-XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
-XIN    vdd 0 vin a g1 boot_switch
-XHOLD  vdd 0 a x vout vcm g1r g1e g2 flip_hold
-XCORE  vdd 0 vcm x vout vbp vbpd on off off off off off off ota_core
 XLATCH vdd 0 vcm vout off cmp latch
 CSAR   vout   0      2p
 

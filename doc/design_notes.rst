@@ -297,6 +297,18 @@ give both. The model now takes the held value's gain from the switching
 hold, measured on the second period at each level, and keeps the dc gain for
 the search, where the OTA integrates open loop.
 
+**The block runs of one sample drew different offsets.** ngspice draws
+each device's mismatch in netlist order, and the static hold deck placed its
+bench buffers ahead of the blocks while the switching hold placed kit
+inverters there. At tt the two decks of one seed gave OTA offsets of -5.1
+and +3.6 mV, and the model took the difference as a pedestal, so
+``make model`` on commit c2163b5 held errors of -6.3 to +9.0 mV over 20
+seeds at tt (stopped after tt). Both decks now instance bias, ota_core and
+the two switches first, in the same order, and the held error that the
+static hold predicts at code 32 agrees with the switching hold's within
+0.03 mV on three seeds (``signoff sim`` of a scratch command bench running
+both decks, tt).
+
 **Icarus read the parameter file into defaults.** A case statement on a
 string variable failed at run time with "%cmp/u operand width mismatch",
 and the model went on with its default parameters. The loader now compares

@@ -200,8 +200,9 @@ and the make target model.
 ## 3 Use
 
 The IP needs the SKY130 kit under PDK_ROOT, ngspice 45 with d_cosim, Icarus
-Verilog, tclsh, Magic, Netgen, KLayout and signoff, the project's sign-off
-command. The commands are listed in the following table.
+Verilog, tclsh, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts
+under FLOW_HOME and signoff, the project's sign-off command. The commands
+are listed in the following table.
 
 | Command | Runs |
 |---|---|
@@ -211,10 +212,14 @@ command. The commands are listed in the following table.
 | `make corners SEEDS=20` | convert over SEEDS seeds at every corner, dnl over SEEDS at tt, every other bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make cal-sweep` | trim at one temperature extreme, hold at the other |
+| `make model SEEDS=20` | block runs and the real-number model over SEEDS seeds at every corner, then the model against the transistors |
+| `make flow` | trim_sar through the OpenROAD flow on sky130hd, slow and fast corners |
+| `make plots` | the datasheet's plots from a sign-off run (installs gnuplot-nox if missing) |
 
 `make check` is the test command that CI runs. The run targets write their
 figures, with the date and commit, to runs/. signoff is a tool the project
 needs and does not contain; only its last line SIGNOFF PASS is signed off.
 
-The design review is in doc/design_review.rst and the failures met while
-designing are in doc/design_notes.rst.
+The datasheet is doc/datasheet.rst. The design review is in
+doc/design_review.rst and the failures met while designing are in
+doc/design_notes.rst.
