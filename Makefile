@@ -74,20 +74,15 @@ record_head = { echo "make $(1)"; \
 
 # Every transistor bench at every corner: convert over SEEDS mismatch
 # samples at each corner, dnl over SEEDS at tt, the rest once a corner.
-# Each run's figures go to runs/corners.txt with the date and commit.
+# Each signoff sim call runs all its corners in one pool of cores. Each
+# run's figures go to runs/corners.txt with the date and commit.
 corners: build
 	mkdir -p $(RUNS)
 	record=$(RUNS)/corners.txt; \
 	$(call record_head,$@ SEEDS=$(SEEDS)) > $$record; \
-	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) convert --corner $$corner --samples $(SEEDS) --out build/corners/convert-$$corner 2>&1 | tee -a $$record; \
-	done; \
-	signoff sim $(CONFIG) dnl --corner tt --samples $(SEEDS) --out build/corners/dnl-tt 2>&1 | tee -a $$record; \
-	for bench in $(filter-out convert dnl,$(BENCHES)); do \
-	    for corner in $(CORNERS); do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench-$$corner 2>&1 | tee -a $$record; \
-	    done; \
-	done
+	signoff sim $(CONFIG) convert --samples $(SEEDS) --out build/corners/convert 2>&1 | tee -a $$record; \
+	signoff sim $(CONFIG) dnl --corner tt --samples $(SEEDS) --out build/corners/dnl 2>&1 | tee -a $$record; \
+	signoff sim $(CONFIG) $(filter-out convert dnl,$(BENCHES)) --samples 0 --out build/corners/benches 2>&1 | tee -a $$record
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges (sweeps/crossings.toml), once, with nominal devices
