@@ -74,13 +74,19 @@ record_head = { echo "make $(1)"; \
 
 # Every transistor bench at every corner: convert over SEEDS mismatch
 # samples at each corner, dnl over SEEDS at tt, the rest once a corner.
-# Each signoff sim call runs all its corners in one pool of cores. Each
-# run's figures go to runs/corners.txt with the date and commit.
+# signoff sim samples only at tt unless a corner is named, so convert runs
+# once a corner, the four side by side on two cores each. Each run's
+# figures go to runs/corners.txt with the date and commit.
 corners: build
-	mkdir -p $(RUNS)
+	mkdir -p $(RUNS) build/corners
 	record=$(RUNS)/corners.txt; \
 	$(call record_head,$@ SEEDS=$(SEEDS)) > $$record; \
-	signoff sim $(CONFIG) convert --samples $(SEEDS) --out build/corners/convert 2>&1 | tee -a $$record; \
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) convert --corner $$corner --samples $(SEEDS) -j 2 \
+	        --out build/corners/convert-$$corner > build/corners/convert-$$corner.log 2>&1 & \
+	done; \
+	wait; \
+	for corner in $(CORNERS); do cat build/corners/convert-$$corner.log >> $$record; done; \
 	signoff sim $(CONFIG) dnl --corner tt --samples $(SEEDS) --out build/corners/dnl 2>&1 | tee -a $$record; \
 	signoff sim $(CONFIG) $(filter-out convert dnl,$(BENCHES)) --samples 0 --out build/corners/benches 2>&1 | tee -a $$record
 

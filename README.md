@@ -56,7 +56,7 @@ areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot
 -40 C). The column "tt, schematic" is from runs of the schematic core, with
 its estimated wire loads, at tt on commit 89bc9dd (`signoff sim
 signoff/decant-hold.toml BENCH --corner tt`), and is blank where that bench
-was not run on that commit. No figure is from a model yet.
+was not run on that commit. The model's figures are in section 2.7.
 
 | Figure | Limit | tt, schematic | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -81,9 +81,11 @@ recorded attempts (design notes, section 2) and stays in signoff/pending.
 
 ### 2.2 Trim DAC
 
-The trim DAC ladder (ota_core in unity feedback, 64 codes in one transient,
-pure binary coding) was run over 20 mismatch seeds at tt in both views. The
-table gives the largest figure of the 20 seeds.
+The trim DAC ladder (ota_core in unity feedback, pure binary coding) was run
+over 20 mismatch seeds at tt in both views. The table gives the largest
+figure of the 20 seeds. These runs stepped the 64 codes in one transient.
+The bench now reads the same levels from one dc sweep, which gives the same
+largest DNL on the extracted core (design notes, section 5).
 
 | View and run | Largest DNL (LSB) | Largest INL (LSB) | Monotonic | Step (mV) |
 |---|---|---|---|---|
@@ -167,7 +169,7 @@ ss_hv_cold (ss, 1.98 V, -40 C, low res and cap) and ff_lv_hot (ff, 1.62 V,
 Every row holds at both crossings but the noise estimate. The first layout
 gave 59.2 dB at ff_lv_hot, which the redrawn input pair mended (design notes,
 section 6). The boot switch's internal overshoot of about 6% above the
-supply is the open item of section 2.7.
+supply is an open item of section 2.10.
 
 ### 2.6 Layout
 
@@ -186,16 +188,108 @@ or Magic, matches 136 devices and 14 ports in LVS and extracts 2300 fF of
 wiring. The picture is drawn by layout/plot_layout.py from the GDS that
 `make core` writes.
 
-### 2.7 Open items
+### 2.7 Real-number model
+
+model/decant_hold_model.sv holds the value that the plan's equation gives,
+
+    vout = vin + (Vos - Vtrim)/beta + Vped - (vin - VCM)/(A beta)
+
+with the 64 trim levels and the half step, and its calibration integrates
+the residual open loop for as long as trim_sar keeps p1r low, then compares
+it with the latch's threshold. trim_sar's RTL drives it in Icarus
+(model/model_bench.sv). The command bench model takes every parameter from
+three block runs at the sample's corner and seed, writes them to
+model.params in the sample's run folder and runs the model.
+
+| Parameter | Block run |
+|---|---|
+| Vos, the 64 trim levels, the half step | benches/model_dc.sp: static hold on the extracted ota_core, one dc sweep over the codes |
+| beta, gain-bandwidth, dc gain for the search | benches/model_dc.sp: ac run and the error at 0.4 and 1.2 V out |
+| A and Vped as the held value sees them | benches/model_step.sp: switching hold at code 32, 0.8, 0.4 and 1.2 V |
+| Latch threshold and sense | benches/model_latch.sp: bisection to 0.3 mV |
+
+A is taken from the switching hold because the held error there falls by a
+quarter of what the dc gain gives (design notes, section 7). The table gives
+`make model SEEDS=20` on commit 99cee03 (runs/model.txt), 20 seeds at each
+corner, with the blocks' parameters from the extracted ota_core. Every
+figure in it is the model's.
+
+| Figure over 20 seeds | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.257 to +0.196 | -0.272 to +0.158 | -0.301 to +0.171 | -0.302 to +0.147 |
+| Untrimmed held error at 0.8 V (mV) | | -4.67 to +4.37 | -4.64 to +4.27 | -4.62 to +4.44 | -4.74 to +4.44 |
+| Final code | | 22 to 40 | 22 to 40 | 22 to 41 | 22 to 40 |
+| Calibration time (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
+
+Every sample meets the stretch row's 0.75 mV as well. Over the 80 samples
+the dc gain is 2,680 to 4,120 and beta 0.953 to 0.965, while the gain that
+the held value sees is above 7,300 in magnitude and negative in two samples,
+so the held error moves by at most 0.15 mV per volt of input. The latch
+thresholds lie between -12.3 and +7.7 mV, about 20 uV at the OTA's input.
+
+The model and the whole circuit (benches/cal_hold.sp with the code held by
+benches/code_hold.sv) hold the same nine codes at 0.4, 0.8 and 1.2 V in the
+command bench model_check at tt. In the same run the largest difference is
+0.108 mV against the row model_agreement's 0.3 mV.
+
+| Code | 0.4 V, model / transistors (mV) | 0.8 V (mV) | 1.2 V (mV) |
+|---|---|---|---|
+| 0 | -16.329 / -16.387 | -16.353 / -16.449 | -16.376 / -16.472 |
+| 1 | -15.826 / -15.883 | -15.850 / -15.944 | -15.873 / -15.966 |
+| 2 | -15.324 / -15.378 | -15.347 / -15.438 | -15.371 / -15.458 |
+| 4 | -14.319 / -14.373 | -14.343 / -14.428 | -14.366 / -14.449 |
+| 8 | -12.311 / -12.358 | -12.335 / -12.411 | -12.358 / -12.431 |
+| 16 | -8.302 / -8.336 | -8.325 / -8.380 | -8.348 / -8.398 |
+| 32 | -0.294 / -0.305 | -0.318 / -0.328 | -0.342 / -0.342 |
+| 33 (the search's code) | +0.206 / +0.197 | +0.183 / +0.176 | +0.159 / +0.162 |
+| 63 | +15.248 / +15.286 | +15.224 / +15.311 | +15.201 / +15.309 |
+
+The model reads about 0.6% low at the ends of the range, where the held
+error is beta's share of 16 mV, so its beta from the ac run at 100 kHz is a
+little high. The search's code is the one that convert finds at tt.
+
+### 2.8 Search logic and flow
+
+The self-checking logic bench (benches/logic_bench.sv) runs trim_sar's RTL
+against the model with an offset planted at the centre and 0.2 LSB inside
+both edges of each of the 64 codes, and checks the code, the half cell,
+done and the phase override through every search. The reset test
+(benches/reset_test.sv) starts trim_sar with every register unknown and
+counts unknown outputs after the reset edge. `make flow` takes trim_sar
+through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast
+(ss 100 C 1.60 V and ff -40 C 1.95 V Liberty) and a 5% derate on both. The
+flow's synthesis also gives the netlist that the whole-circuit benches
+co-simulate. The table gives `signoff sim signoff/decant-hold.toml logic
+flow` on commit 99cee03.
+
+| Row | Limit | Figure |
+|---|---|---|
+| logic_failures | 0 | 0 |
+| logic_checks | ≥ 64 | 7104 |
+| logic_reset (unknown outputs after reset) | 0 | 0 |
+| flow_setup, worst setup slack (ns) | ≥ 0 | 147.79 (slow) |
+| flow_hold, worst hold slack (ns) | ≥ 0 | 0.152 (fast) |
+| flow_violations, routing DRC and antenna | 0 | 0 |
+| flow_derate (%) | ≥ 5 | 5 |
+
+### 2.9 Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, with
+the row that must fail.
+
+| Fault | Patch | Row that catches it |
+|---|---|---|
+| Boot capacitor at a quarter of its area | tests/faults/boot_capacitor_quarter_size.patch | input_switch_ron |
+| m3 pad missing in a via stack of ota_core | tests/faults/ota_core_layout.patch | drc (core configuration) |
+| Code bits 4 and 3 exchanged at the core's pins | tests/faults/core_code_bits_swapped.patch | model_agreement |
+| Keep and clear of a trial bit exchanged in trim_sar | tests/faults/trim_sar_keep_clear.patch | logic_failures |
+
+### 2.10 Open items
 
 Items not met or not built yet are listed with their reasons in
 signoff/pending, which `make check` prints. They are the held noise
-estimate, the plan's 70 dB gain target (the specification's 60 dB is met),
-short overshoots inside the boot switch, the corners run over 20 seeds at
-ss_hot, ss_cold and ff_cold, and the parts not built yet: the real-number
-model, its comparison with the transistors, the logic bench and reset test,
-the OpenROAD flow of trim_sar, the datasheet, two of the four planted faults
-and the make target model.
+estimate, the plan's 70 dB gain target (the specification's 60 dB is met)
+and short overshoots inside the boot switch.
 
 ## 3 Use
 
