@@ -231,6 +231,10 @@ commits co-simulate its synthesised netlist instead.
      - ``signoff sim signoff/decant-hold.toml logic flow``
      - 99cee03
      - RTL in Icarus, and the routed layout of trim_sar
+   * - G
+     - ``make corners SEEDS=20``, with convert at ss_hot, ss_cold and ff_cold run by corner
+     - ab974ed
+     - ota_core extracted, trim_sar's synthesised netlist co-simulated
 
 The worst corner and sample of each row are picked from the run's
 spec/values.csv by meas/corner.tcl (for example ``tclsh meas/corner.tcl
@@ -393,6 +397,12 @@ following table. The model's rows cover 20 seeds at each corner.
      -
      -
      -
+
+Over 20 mismatch seeds at each corner the whole circuit holds 0.8 V within
+-0.213 to +0.214 mV at tt, -0.276 to +0.199 mV at ss_hot, -0.211 to
++0.203 mV at ss_cold and -0.224 to +0.284 mV at ff_cold after trim, and its
+largest error over 0.4, 0.8 and 1.2 V is 0.299 mV (run G). The untrimmed
+held error spans -4.49 to +4.96 mV and the codes 21 to 40.
 
 The model's difference is taken over codes 0, 1, 2, 4, 8, 16, 32, 63 and
 the search's code 33, each at 0.4, 0.8 and 1.2 V, against the whole circuit

@@ -252,6 +252,15 @@ at tt, the dc sweep gives the same largest DNL (0.176 LSB, seed 8), INL of
 0.371 to 0.551 mV (``signoff sim signoff/decant-hold-core.toml dnl --corner
 tt``, against the sign-off run on commit 297232e).
 
+**The long benches ran on 1 ns steps.** A tran step of 1 ns also caps
+ngspice's internal step at 1 ns, so the 68 us of convert took at least
+68,000 points. With 5 ns, the whole circuit holding code 63 for 5 us at tt
+(benches/cal_hold.sp in a scratch command bench) took 46 s of CPU instead
+of 67 s, and its held values moved by at most 5 uV. KLU as the matrix
+solver took another quarter off the same deck with the same figures. The
+long whole-circuit benches now use both. The settle bench keeps its 0.5 ns
+step and the ota bench, whose .noise run KLU breaks, the default solver.
+
 6 Layout
 --------
 

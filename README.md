@@ -128,17 +128,34 @@ offset drift, finite gain and pedestal together), which this run does not
 separate. The trim step moves the planted parts by a further 0.58 mV at
 most.
 
-### 2.4 Mismatch
+### 2.4 Mismatch and corners
 
-`make corners SEEDS=20` was run on commit 3a1ba92 (schematic core with
-estimated wire loads) and stopped after the tt corner, because the machine
-was shared with the cal-sweep and signoff's 20-minute limit voided the
-nominal run and samples 1 to 7 (runs/corners.txt). The 13 samples that
-finished give an untrimmed offset of -3.54 to +2.94 mV, final codes of 25 to
-39, a held error at 0.8 V of -0.263 to +0.214 mV and a largest error over
-0.4, 0.8 and 1.2 V of 0.328 mV, with calibration done in 54.40 us. The
-ss_hot, ss_cold and ff_cold corners over 20 seeds were not run, which
-signoff/pending lists.
+`make corners SEEDS=20` ran on commit ab974ed (runs/corners.txt), extracted
+core, with trim_sar co-simulated from its synthesised netlist. Its convert
+step sampled tt only, because signoff sim draws samples at tt unless a
+corner is named, so convert over 20 seeds at ss_hot, ss_cold and ff_cold
+was run on the same commit with the corner named, as the target now does.
+The record holds both. Every sample of every corner is trimmed and meets
+the held-error rows, as the following table gives.
+
+| Convert over 20 seeds | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.213 to +0.214 | -0.276 to +0.199 | -0.211 to +0.203 | -0.224 to +0.284 |
+| Largest error at 0.4, 0.8 and 1.2 V (mV) | 1.5 | 0.237 | 0.299 | 0.236 | 0.284 |
+| Untrimmed held error at 0.8 V (mV) | | -4.43 to +4.81 | -4.36 to +4.64 | -4.37 to +4.83 | -4.49 to +4.96 |
+| Final code | | 22 to 40 | 22 to 40 | 21 to 40 | 21 to 40 |
+| Calibration time (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
+
+The same run repeats dnl over 20 seeds at tt (largest DNL 0.176 LSB, INL
+0.136 LSB, all monotonic) and every other bench once a corner. Its figures
+match the sign-off table of section 2.1 but for the SFDR, which reads 100.2,
+86.0, 84.6 and 91.4 dB at tt, ss_hot, ss_cold and ff_cold, up to 6 dB away
+from the run of commit f568f5a (1 ns steps, the RTL, no KLU). Its largest
+spurs of 4 to 23 uV on the held samples are of the size of the 5 uV by
+which the 5 ns step alone moved a held value (design notes, section 5), so
+the SFDR figure can move by several dB between such changes while staying
+far above 66 dB. The noise estimate misses its 130 uV at every corner, as
+in section 2.1.
 
 ### 2.5 Crossings
 
