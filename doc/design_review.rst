@@ -122,7 +122,10 @@ The ten findings of the plan review are listed in the following table.
      - CI time had no budget.
      - medium
      - 240 core-minutes, listed by bench in the plan.
-     - .ci/run prints its wall time.
+     - .ci/run prints its wall time: 39 min 05 s on 8 cores for commit
+       578fd2e, with the model's 80 samples, after the dnl bench became a
+       dc sweep and the long benches took 5 ns steps and KLU (design notes,
+       section 5).
 
 2 Cases from the second review of the plan
 ------------------------------------------

@@ -49,9 +49,10 @@ ota_core is drawn by layout/ota_core.tcl with Magic.
 ### 2.1 Sign-off
 
 The table gives the figures of the sign-off run `make check` (`signoff run
-signoff/decant-hold.toml`) on commit f568f5a, with the extracted
-ota_core and every other block as schematic transistors with junction
-areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot
+signoff/decant-hold.toml`, CI on a clean clone) on commit 578fd2e, with
+the extracted ota_core, every other block as schematic transistors with
+junction areas and estimated wire loads, and trim_sar co-simulated from
+its synthesised netlist. The corners are tt (1.8 V, 27 C), ss_hot
 (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V,
 -40 C). The column "tt, schematic" is from runs of the schematic core, with
 its estimated wire loads, at tt on commit 89bc9dd (`signoff sim
@@ -60,10 +61,10 @@ was not run on that commit. The model's figures are in section 2.7.
 
 | Figure | Limit | tt, schematic | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.253 | 0.216 | 0.196 | 0.222 | 0.235 |
-| Held error at 0.8 V after trim (mV) | ±1.5 | -0.179 | 0.186 | 0.139 | 0.187 | 0.217 |
+| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.253 | 0.199 | 0.183 | 0.211 | 0.192 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.179 | 0.175 | 0.137 | 0.184 | 0.191 |
 | Calibration time from reset release (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 | 54.40 |
-| SFDR, 0.8 Vpp at 171.875 kHz, untrimmed (dB) | ≥ 60 | 100.8 | 94.4 | 84.5 | 89.5 | 89.6 |
+| SFDR, 0.8 Vpp at 171.875 kHz, untrimmed (dB) | ≥ 60 | 100.8 | 100.2 | 86.0 | 84.6 | 91.4 |
 | Settling error 200 ns after the hold edge (mV) | 1.0 |  | 0.131 | 0.135 | 0.107 | 0.108 |
 | Supply current at 2 MS/s (uA) | 600 |  | 258.1 |  |  |  |
 | OTA gain, lowest over 0.4 to 1.2 V out (dB) | ≥ 60 | 69.2 | 69.7 | 66.7 | 71.0 | 70.9 |
@@ -71,7 +72,7 @@ was not run on that commit. The model's figures are in section 2.7.
 | Hold-loop phase margin (deg) | ≥ 60 | 75.5 | 75.1 | 76.4 | 84.2 | 73.2 |
 | Start-up after the 10 us supply ramp (us) | 5 |  | 0.80 | 1.62 | 2.45 | 0.00 |
 | Held noise, .noise estimate plus kT/Cs (uV rms) | 130 | 168 | 166 | 189 | 145 | 153 |
-| Largest held error with -9 to 9 mV planted (mV) | 1.5 |  | 0.163 |  |  |  |
+| Largest held error with -9 to 9 mV planted (mV) | 1.5 |  | 0.164 |  |  |  |
 
 The noise line is an estimate: ngspice's devices are silent in a transient,
 so the ota bench runs .noise on the OTA in the hold loop at 0.8 V with the
@@ -83,13 +84,14 @@ recorded attempts (design notes, section 2) and stays in signoff/pending.
 
 The trim DAC ladder (ota_core in unity feedback, pure binary coding) was run
 over 20 mismatch seeds at tt in both views. The table gives the largest
-figure of the 20 seeds. These runs stepped the 64 codes in one transient.
-The bench now reads the same levels from one dc sweep, which gives the same
-largest DNL on the extracted core (design notes, section 5).
+figure of the 20 seeds. The runs of commits f568f5a and 89bc9dd stepped
+the 64 codes in one transient. The bench now reads the same levels from one
+dc sweep (design notes, section 5).
 
 | View and run | Largest DNL (LSB) | Largest INL (LSB) | Monotonic | Step (mV) |
 |---|---|---|---|---|
 | Extracted, `signoff run signoff/decant-hold-core.toml` on commit f568f5a | 0.176 | 0.134 | all 20 | 0.371 to 0.551 |
+| Extracted, dc sweep, `signoff run signoff/decant-hold-core.toml` on commit 578fd2e | 0.176 | 0.136 | all 20 | 0.371 to 0.551 |
 | Schematic, `signoff sim signoff/decant-hold.toml dnl --corner tt` on commit 89bc9dd | 0.161 | 0.121 | all 20 | 0.380 to 0.569 |
 
 The step spreads by about 10% sigma from the replica's own offset, as the
@@ -147,14 +149,13 @@ the held-error rows, as the following table gives.
 | Calibration time (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
 
 The same run repeats dnl over 20 seeds at tt (largest DNL 0.176 LSB, INL
-0.136 LSB, all monotonic) and every other bench once a corner. Its figures
-match the sign-off table of section 2.1 but for the SFDR, which reads 100.2,
-86.0, 84.6 and 91.4 dB at tt, ss_hot, ss_cold and ff_cold, up to 6 dB away
-from the run of commit f568f5a (1 ns steps, the RTL, no KLU). Its largest
-spurs of 4 to 23 uV on the held samples are of the size of the 5 uV by
-which the 5 ns step alone moved a held value (design notes, section 5), so
-the SFDR figure can move by several dB between such changes while staying
-far above 66 dB. The noise estimate misses its 130 uV at every corner, as
+0.136 LSB, all monotonic) and every other bench once a corner, with the
+figures of the sign-off table of section 2.1. The SFDR there reads up to
+6 dB away from the sign-off run of commit f568f5a (94.4, 84.5, 89.5 and
+89.6 dB, with 1 ns steps, the RTL and no KLU). Its largest spurs of 4 to
+23 uV on the held samples are of the size of the 5 uV by which the 5 ns
+step alone moved a held value (design notes, section 5), so the SFDR figure
+can move by several dB between such changes while staying far above 66 dB. The noise estimate misses its 130 uV at every corner, as
 in section 2.1.
 
 ### 2.5 Crossings
@@ -199,7 +200,7 @@ Cc MIM with Rz on top. The trim array on the right holds the 97 units of
 pfet_01v8 1/20 um (63 binary units, the two half-step units and the 32
 reference units) in 5 by 35 cells, with bit 0 at the centre and every other
 group in pairs mirrored through it, inside a ring of 78 dummy units. The steering switches, bit inverters and dump diode sit
-below. In the sign-off run on commit f568f5a the core configuration
+below. In the sign-off runs on commits f568f5a and 578fd2e the core configuration
 (`signoff run signoff/decant-hold-core.toml`) finds no DRC error in KLayout
 or Magic, matches 136 devices and 14 ports in LVS and extracts 2300 fF of
 wiring. The picture is drawn by layout/plot_layout.py from the GDS that
