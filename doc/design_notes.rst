@@ -261,6 +261,20 @@ solver took another quarter off the same deck with the same figures. The
 long whole-circuit benches now use both. The settle bench keeps its 0.5 ns
 step and the ota bench, whose .noise run KLU breaks, the default solver.
 
+**make corners drew seeds at tt only.** signoff sim draws mismatch samples
+only at the typical corner unless a corner is named, so the target's single
+convert call over all corners ran 20 seeds at tt and one nominal run at each
+other corner (runs/corners.txt, commit ab974ed). The target now names each
+corner in its own call, the four side by side on two cores each, and the
+missing corners were run that way on the same commit.
+
+**Held values at the ends of the code range drifted after the start.** With
+the whole circuit holding code 63 from a dc start, the held error at 0.94 us
+was 0.2 mV above its value after 3 us (benches/cal_hold.sp in model_check,
+tt), while code 32 showed no drift. The first model check read 0.29 mV
+against the 0.3 mV row for that reason. The hold bench now reads its first
+level after 3 us, and the switching block run of the model after 2 us.
+
 6 Layout
 --------
 
