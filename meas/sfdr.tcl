@@ -91,7 +91,7 @@ proc sfdr::harmonic {samples fundamental order} {
 
 if {[info script] eq $::argv0} {
     set count 128
-    set fundamental 11
+    set fundamental [expr {$::argc > 0 ? [lindex $::argv 0] : 11}]
     try {
         if {![info exists ::env(SIGNOFF_DIR)]} {
             error "SIGNOFF_DIR is not set"
