@@ -174,6 +174,22 @@ release logic sees 5 to 8% above VDD (switch bench, vmax_v 1.906 V at tt and
 1.751 V at ss_cold). The kit buffer that drives p1 itself overshoots to
 1.875 V at tt. This is listed in signoff/pending.
 
+**The held spectrum near Nyquist carried a second harmonic.** A coherent
+0.8 Vpp sine at 61/128 of fs gave 55.0 dB at ss_cold, with HD2 the largest
+spur (the sfdr bench with that input, extracted core). A run of the
+sampling network alone, the two switches and Cs with the OTA replaced by its
+input capacitance, read 57.5 dB there, and neither a main switch three times
+as wide nor a faster gate discharge moved it, while S_x four times as wide
+gave 85.5 dB (scratch decks of the boot switch and flip_hold, not kept).
+While p1 tracks, the input current Cs dvin/dt, about 5 uA peak, flows to
+VCM through S_x. With 1/0.15 um, S_x is about 2 kohm at ss_cold, so x
+moves from VCM with the input's slope, S_x's resistance moves with x, and
+the tracking error carries the square of the slope. S_x is now 4/0.15 um
+with a 2/0.15 um dummy. The sfdr bench at 61/128 then gives 79.4 dB at
+ss_cold and 83.6 dB at ss_hot on the schematic core, and 97.5 dB at 11/128
+at ss_cold, and the pedestal stays within 0.047 mV (switch bench, all
+corners). The row sfdr_nyquist now holds it on the nyquist bench.
+
 **The latch favoured its last decision.** Driving the set-reset latch straight
 from the StrongARM outputs loaded the two sides unequally, which gave a wrong
 decision for 1 mV at ff_cold. Two equal inverters now isolate the outputs. The
@@ -319,6 +335,20 @@ with a time constant near one period, driven by the output's swing, would
 give both. The model now takes the held value's gain from the switching
 hold, measured on the second period at each level, and keeps the dc gain for
 the search, where the OTA integrates open loop.
+
+**The memory of the previous sample sits on vbp.** The switching hold with
+four periods at 0.8 V and then 0.4 V (benches/model_step.sp lengthened, on
+the schematic, a scratch deck not kept) held 8 uV more in the first period
+at 0.4 V than in the following ones at ss_cold with S_x at 1/0.15 um, and
+vbp at the sampling instant moved by 0.3 mV between those two periods,
+and the tail and the first-stage nodes that it biases with it, while x
+moved by 1 uV. The
+reset step of vout, from the previous held value to VCM, kicks vbp through
+the gate-drain capacitance of M5 and M7, and the 41 kohm and 1.8 pF filter
+leaves about 6% of the kick at the next sampling instant. With the filter
+resistor cut to a twentieth the memory fell to 3 uV, which confirms the node;
+the filter stays, because it carries the noise work of section 2. With S_x
+at 4/0.15 um the memory is below 1 uV at tt and 4 uV at ss_cold.
 
 **The block runs of one sample drew different offsets.** ngspice draws
 each device's mismatch in netlist order, and the static hold deck placed its

@@ -92,19 +92,22 @@ proc sfdr::harmonic {samples fundamental order} {
 if {[info script] eq $::argv0} {
     set count 128
     set fundamental [expr {$::argc > 0 ? [lindex $::argv 0] : 11}]
+    set stem [expr {$::argc > 1 ? [lindex $::argv 1] : "sfdr"}]
     try {
         if {![info exists ::env(SIGNOFF_DIR)]} {
             error "SIGNOFF_DIR is not set"
         }
-        set raw [rawfile::load [file join $::env(SIGNOFF_DIR) sfdr.raw]]
-        lassign [rawfile::timing [file join $::env(SIGNOFF_DIR) sfdr.times]] start step
+        set raw [rawfile::load [file join $::env(SIGNOFF_DIR) $stem.raw]]
+        lassign [rawfile::timing [file join $::env(SIGNOFF_DIR) $stem.times]] start step
         set samples [rawfile::samples $raw v(vout) $start $step $count]
         set sfdr_db [sfdr::sfdr $samples $fundamental]
+        set hd2_db [sfdr::harmonic $samples $fundamental 2]
         set hd3_db [sfdr::harmonic $samples $fundamental 3]
     } on error message {
         puts stderr "sfdr.tcl: $message"
         exit 1
     }
     puts [format "sfdr_db = %.3f" $sfdr_db]
+    puts [format "hd2_db = %.3f" $hd2_db]
     puts [format "hd3_db = %.3f" $hd3_db]
 }
