@@ -6,7 +6,8 @@ CONFIG   := signoff/decant-hold.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEEDS    ?= 20
 CORNERS  := tt ss_hot ss_cold ff_cold
-BENCHES  := convert sfdr settle supply startup ota dnl switch latch bias
+BENCHES  := convert sfdr nyquist settle supply startup ota dnl switch latch bias
+BLOCKS   := ota_core boot_switch flip_hold latch bias
 RUNS     := runs
 
 .PHONY: all build typ test check corners crossings cal-sweep model clean
@@ -17,7 +18,7 @@ all: build
 # Build
 # ----------------------------------------------------------------------
 
-build: build/rtl/trim_sar.vvp build/gl/trim_sar.vvp build/gds/ota_core.gds
+build: build/rtl/trim_sar.vvp build/gl/trim_sar.vvp $(BLOCKS:%=build/gds/%.gds)
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p $(dir $@)
@@ -125,23 +126,32 @@ model: build
 	cat build/model/check/spec/model_check/tt/command.log >> $$record
 
 # ----------------------------------------------------------------------
-# Drawn core
+# Layout
 # ----------------------------------------------------------------------
 
-.PHONY: core
+.PHONY: core layout
 
 core: build/gds/ota_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/ota_core_layout.png
 	signoff run signoff/decant-hold-core.toml
 
+# Every block and its picture
+layout: $(BLOCKS:%=build/gds/%.gds)
+	for block in $(BLOCKS); do \
+	    $(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
+
 # Magic can stop on a script error without failing, so the GDS is removed
 # first and must exist afterwards.
-build/gds/ota_core.gds: layout/ota_core.tcl
+build/gds/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
-	    < /dev/null > build/gds/ota_core.log 2>&1
+	    < /dev/null > build/gds/$*.log 2>&1
 	test -s $@
+
+# flip_hold places boot_switch's own cell
+build/gds/flip_hold.gds: build/gds/boot_switch.gds
 
 clean:
 	rm -rf build

@@ -47,6 +47,16 @@ VLEVEL xl     x      {level-0.55}
 VI     oo     vout   dc 0 ac 1
 II     0      oo     dc 0 ac 0
 
+* Bench copy of the tail, drawn as four 10 um fingers, at the tail's own
+* gate and drain voltages, since the drawn core and bias renumber their
+* devices and cannot be probed
+VTCOPY vtcopy 0      {vdd}
+ETAIL  dtail  0      xcore.tail 0 1
+XTAIL1 dtail  vbp    vtcopy vtcopy sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTAIL2 dtail  vbp    vtcopy vtcopy sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTAIL3 dtail  vbp    vtcopy vtcopy sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTAIL4 dtail  vbp    vtcopy vtcopy sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * bench thermometer for kT/C
 BTEMP  tkelvin 0     v={temper+273.15}
 RTEMP  tkelvin 0     1meg
@@ -55,10 +65,8 @@ RTEMP  tkelvin 0     1meg
 set num_threads=1
 save all
 op
-* The drawn core renumbers its devices, so the tail's Vdsat is read from the
-* replica tail in bias, which has the same size, gate and current.
 let vsd = vdd - v(xcore.tail)
-let vdsat = abs(@m.xbias.xrt.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat = abs(@m.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = (vsd - vdsat)*1000
 let kelvin = v(tkelvin)
 echo "tail_margin_mv = $&margin"

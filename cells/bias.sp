@@ -106,9 +106,4 @@ XMD22 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 
 XMD23 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD24 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-Cw1   vbp   vss   20f   $ 100 um of met2 to the OTA
-Cw2   vbpd  vss   30f   $ 150 um of met2 along the trim array
-Cw3   vlo   vss   5f    $ 25 um of met1 to the replica
-
 .ends bias

@@ -1,5 +1,5 @@
 # ======================================================================
-# plot_layout.py  Draws doc/ota_core_layout.png from the core GDS
+# plot_layout.py  Layout picture of a drawn block from its GDS
 # ======================================================================
 
 import sys
