@@ -10,7 +10,6 @@
 
 XMckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives about 25 fF of gates
 XMckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the nfet for mobility
-Cwclkb clkb vss 3f            $ estimated wire load, 15 um to the tail and reset gates
 
 * ----------------------------------------------------------------------
 * Input pair and tail
@@ -25,7 +24,6 @@ XMtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * 6 mV with the regeneration pairs added
 XM1 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cwtail tail vss 3f            $ estimated wire load, 15 um between the pair sources
 
 * ----------------------------------------------------------------------
 * Regeneration
@@ -36,10 +34,6 @@ XM3 outn outp dp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XM4 outp outn dn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast pull-down, small load
 XM6 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast pull-down, small load
-Cwdp   dp   vss 2f            $ estimated wire load, 10 um
-Cwdn   dn   vss 2f            $ estimated wire load, 10 um
-Cwoutp outp vss 2f            $ estimated wire load, 10 um to the output inverter
-Cwoutn outn vss 2f            $ estimated wire load, 10 um to the output inverter
 
 * ----------------------------------------------------------------------
 * Precharge low
