@@ -70,6 +70,7 @@ proc command::deck {bench header {models {}} {before_tran {}}} {
     set netlist [file normalize [env SIGNOFF_NETLIST]]
     set body [netlist::expand $bench [netlist::defined $netlist]]
     set body [string map [list {$ROOT} $root] $body]
+    set body [flat_paths $body [slurp $netlist]]
     if {[llength $before_tran]} {
         set at [regexp -line -indices -inline {^tran\s} $body]
         if {![llength $at]} {
@@ -79,6 +80,33 @@ proc command::deck {bench header {models {}} {before_tran {}}} {
         set body "[string range $body 0 [expr {$start - 1}]][join $before_tran \n]\n[string range $body $start end]"
     }
     return "* [file tail $bench] run by a command bench\n$header\n.include $netlist\n[join $models \n]\n$body\n"
+}
+
+# A drawn block is one flat cell in the sign-off netlist, where the net
+# xflip.top of the schematic's child is named xflip_top. Paths of the form
+# instance.child.net in the bench are renamed where the instance's cell
+# holds no such child.
+proc command::flat_paths {body netlist} {
+    set cells [netlist::subckts $netlist]
+    set renames {}
+    foreach path [lsort -unique [regexp -all -inline -nocase {\mx\w+\.x\w+\.\w+\M} $body]] {
+        lassign [split [string tolower $path] .] instance child net
+        if {![regexp -nocase -line "^$instance\\s.*\\s(\\w+)\\s*\$" $body -> master]} {
+            continue
+        }
+        set master [string tolower $master]
+        if {![dict exists $cells $master]} {
+            continue
+        }
+        set children {}
+        foreach entry [dict get $cells $master instances] {
+            lappend children [lindex $entry 0]
+        }
+        if {$child ni $children} {
+            lappend renames $path "$instance.${child}_$net"
+        }
+    }
+    return [string map $renames $body]
 }
 
 # The model line that makes the top level's search hold a fixed code

@@ -142,22 +142,36 @@ set pairs = ( s_gate-s_vin s_gate-s_a s_vin-s_a s_top-s_gate s_gate-s_vdd s_top-
 + s_release-s_mid s_mid-s_vdd s_release-s_vdd s_p1-s_foot s_release-s_foot s_foot-s_mid s_mid s_foot s_foot-s_p1b
 + s_p1b-s_p1 s_p1 s_p1b s_p1b-s_vdd s_gate-s_mid s_mid-s_p1b s_top-s_bottom )
 
+* The inner nets are named one by one, so that each name can be mapped to
+* the extracted netlist, where S_f's nets are flat (xhold.xflip_gate).
 let vmax_v = 0
 let s_vdd = v(vdd)
+let s_a   = v(a)
 foreach switch 1 2
   if $switch = 1
-    let s_vin = v(vin)
-    let s_a   = v(a)
-    let s_p1  = v(p1)
-    set inst  = xin
+    let s_vin     = v(vin)
+    let s_p1      = v(p1)
+    let s_gate    = v(xin.gate)
+    let s_top     = v(xin.top)
+    let s_bottom  = v(xin.bottom)
+    let s_control = v(xin.control)
+    let s_mid     = v(xin.mid)
+    let s_p1b     = v(xin.p1b)
+    let s_release = v(xin.release)
+    let s_foot    = v(xin.foot)
+    let s_feed    = v(xin.feed)
   else
-    let s_vin = v(vout)
-    let s_a   = v(a)
-    let s_p1  = v(p2)
-    set inst  = xhold.xflip
-  end
-  foreach node gate top bottom control mid p1b release foot feed
-    let s_{$node} = v({$inst}.{$node})
+    let s_vin     = v(vout)
+    let s_p1      = v(p2)
+    let s_gate    = v(xhold.xflip.gate)
+    let s_top     = v(xhold.xflip.top)
+    let s_bottom  = v(xhold.xflip.bottom)
+    let s_control = v(xhold.xflip.control)
+    let s_mid     = v(xhold.xflip.mid)
+    let s_p1b     = v(xhold.xflip.p1b)
+    let s_release = v(xhold.xflip.release)
+    let s_foot    = v(xhold.xflip.foot)
+    let s_feed    = v(xhold.xflip.feed)
   end
   foreach pair $pairs
     let stress = vecmax(abs($pair))

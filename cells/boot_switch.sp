@@ -24,9 +24,6 @@ XMs vin gate a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 
 * 0.5 pF keeps 0.92 VDD across the gate against about 40 fF on gate and top plate
 XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cwtop    top    vss 10f       $ estimated wire load, 40 um from the capacitor to both pfets
-Cwbottom bottom vss 8f        $ estimated wire load, 30 um from the capacitor to XMin and XMbot
-Cwgate   gate   vss 4f        $ estimated wire load, 15 um along the switch gate
 
 * XMtop needs no clock booster. It is on while the gate is low and sees zero Vgs
 * once the gate follows the top plate. Its well rides on the top plate.

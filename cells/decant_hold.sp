@@ -41,9 +41,25 @@ Xcore  vdd vss vcm x vout vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
 * latch: cmp = 1 keeps the bit, so it asks whether vout still sits below VCM
 Xlatch vdd vss vcm vout strobe cmp latch
 
-* estimated wire loads
-Cw1    vout    vss 20f  $ 100 um of met2 to the pin
-Cw2    cmp     vss 5f   $ 25 um of met1
-Cw3    strobe  vss 5f   $ 25 um of met1
+* ----------------------------------------------------------------------
+* Estimated wire loads of the routing between blocks
+* ----------------------------------------------------------------------
+
+* The blocks are drawn and extracted on their own, so only the top-level
+* routing between them is estimated here. x must run short and shielded,
+* since every fF of coupling from a switched net moves the held value.
+Cwa    a       vss 8f   $ 40 um of met2, input switch to the Cs bottom plates
+Cwx    x       vss 8f   $ 40 um of met2, Cs top plates to the OTA input
+Cwout  vout    vss 12f  $ 60 um of met2, OTA output to S_f and S_r
+Cwpin  vout    vss 20f  $ 100 um of met2 to the pin and the latch
+Cwvbp  vbp     vss 20f  $ 100 um of met2, bias to the OTA
+Cwvbpd vbpd    vss 20f  $ 100 um of met2, bias to the trim array
+Cwvcm  vcm     vss 30f  $ 150 um of met2 to bias, S_x, the OTA and the latch
+Cwg1   g1      vss 10f  $ 50 um of met1 from each buffer to its switch
+Cwg1e  g1e     vss 10f
+Cwg1r  g1r     vss 10f
+Cwg2   g2      vss 10f
+Cwcmp  cmp     vss 5f   $ 25 um of met1
+Cwstb  strobe  vss 5f   $ 25 um of met1
 
 .ends decant_hold

@@ -14,15 +14,11 @@ XCs2 x a sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCs3 x a sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCs4 x a sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-Cwa    a    vss 60f           $ estimated wire load, met3 bottom plates of 1000 um2 plus 60 um of routing
-Cwx    x    vss 15f           $ estimated wire load, 60 um from top plates to the OTA input
-Cwvout vout vss 20f           $ estimated wire load, 80 um from the OTA output to S_f and S_r
-
 * ----------------------------------------------------------------------
 * S_x and its dummy
 * ----------------------------------------------------------------------
 
-XMx x p1e vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 0.5 kohm at ss_cold, so x stays within 3 mV of VCM at Nyquist
+XMx x p1e vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.65 to 0.76 kohm at ss, so x stays within 4 mV of VCM at Nyquist
 
 * The dummy is half of XMx with drain and source on x, and takes back the channel
 * charge that XMx leaves on x. Its inverter is small so that its edge follows p1e
@@ -30,7 +26,6 @@ XMx x p1e vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XMxdummy x p1eb x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMinvn p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, light load
 XMinvp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice the nfet for mobility
-Cwp1eb p1eb vss 1f            $ estimated wire load, 5 um to the dummy gate
 
 * ----------------------------------------------------------------------
 * S_r and S_f
