@@ -52,6 +52,7 @@ XBOFF  0    0 0 vdrv vdrv off sky130_fd_sc_hd__buf_2
 
 XLATCH vdd 0 vcm vout off cmp latch
 CSAR   vout   0      2p
+.include benches/wires.inc
 
 * sparse solver, a quarter faster on the extracted core
 .option klu

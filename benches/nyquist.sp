@@ -47,13 +47,7 @@ XHOLD  vdd 0 a x vout vcm p1r p1e p2 flip_hold
 XCORE  vdd 0 vcm x vout vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
 CSAR   vout   0      2p
 
-* estimated wire loads between the blocks, as in the top level
-CWA    a      0      8f
-CWX    x      0      8f
-CWOUT  vout   0      32f
-CWVBP  vbp    0      20f
-CWVBPD vbpd   0      20f
-CWVCM  vcm    0      30f
+.include benches/wires.inc
 
 * ----------------------------------------------------------------------
 * Run, then the last 128 of 132 held values

@@ -30,6 +30,7 @@ XHOLD  vdd 0 a x vout vcm off off on flip_hold
 VIN    vins   0      0.8
 RIN    vins   vin    1k
 CSAR   vout   0      2p
+.include benches/wires.inc
 
 * The operating point cannot hold the charge of S_f's boot capacitor,
 * so a bench source keeps it at the 0.92 VDD that the transient gives.
