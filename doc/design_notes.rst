@@ -315,6 +315,63 @@ pair alone causes it: fingers of 5 um fall in another bin of the lvt model,
 while 8, 10 and 20 um fingers give 62.0 dB. The pair is now drawn as four
 fingers of 10 um a device, and the extracted core gives 61.9 dB there.
 
+**Guard-ring contacts of neighbouring devices broke licon.2.** The kit's
+generator draws a ring around every device. Where two devices of different
+height, or two rows, share a ring side, their contact rows nearly coincide
+(41 errors in the first latch, 29 in the first boot switch). In the latch
+one ring of each shared pair leaves those contacts out (the generator's
+glc, grc, gtc and gbc options). In the boot switch and flip_hold the rings
+sit 0.34 um apart, joined by li along their edges.
+
+**The kit's via1 procedure widened m1 into the next column.** It grows m1
+sideways by 0.05 um, which left 0.08 um between the two contact columns of
+a 0.15 um device (m1.2, 180 errors in the first boot switch). The boot
+switch and flip_hold scripts draw their own via1, stretched along the
+column.
+
+**The boot capacitor sat too close to other m3.** The MIM spacing rules
+(capm.2b, capm.11, m3.3) failed where the bottom plate came within 0.35 um
+of track ends and of the top plate's via stack. The plate now keeps 1.5 um
+from all other m3.
+
+**The drawn boot switch lost 3% of its boot voltage.** The first layout
+had 9.5 fF of wiring on the switch gate, which cut the gate drive at tt from
+1.715 V to 1.661 V and raised Ron by 4%. The gate net now takes the lowest
+channel track first (8.0 fF), and the extracted Ron stays 1.2 to 1.6% above
+the schematic's with its estimated loads (switch bench, tt and ss_hot).
+
+**The first flip_hold doubled the pedestal.** It gave 0.054 mV at tt and
+0.142 mV at ff_cold, against 0.013 and 0.061 mV for the schematic
+(flip_hold bench), because p1eb coupled twice as much to x as p1e did
+(0.164 against 0.083 fF). p1e's m2 now runs 1 um down the gap between the x
+columns of S_x and its dummy, which brings the two to 0.152 and 0.142 fF
+and the pedestal to 0.0035 to 0.081 mV over the corners (flip_hold
+configuration).
+
+**The drawn latch had a systematic offset.** With the tail beside the
+regeneration row, dp coupled 0.03 fF more to clkb than dn did, which gave
+about 0.25 mV of offset. The tail is now on the axis, and a vss and a vdd
+track sit at equal distance from the outp and outn crossings. A threshold
+sweep of the extracted latch (a scratch deck, not kept) puts it within
+0.03 mV of the schematic at tt.
+
+**The drawn bias runs a 5% higher unit current.** The replica tail is
+drawn as four 10 um fingers and the difference diode as two 6.4 um units,
+which the model bins differently from the schematic's single devices. The
+extracted unit current is 138 nA at tt against 132 nA for the schematic
+(bias bench), and a schematic with only those two devices split reproduces
+it. The OTA's own tail is drawn in the same 10 um fingers, so the replica
+now matches it more closely, and the drawing is kept.
+
+**Benches probed devices that the extraction renumbers.** The bias bench
+read a unit diode's current and the sink's saturation voltage from devices
+inside bias, and the ota bench read the tail's saturation voltage from the
+replica tail. Both now read bench copies of those devices held at the
+block's own node voltages. The switch bench and the model's static hold
+named nets inside S_f hierarchically, which the flat extracted flip_hold
+names xflip_gate and the like, so the switch bench names them one by one
+and the command benches rename such paths.
+
 **Magic exits 0 after a script error.** A draw that stopped on an error
 would have left the previous GDS in place for the checks. The make rule
 deletes the GDS first and checks that a new one exists.
