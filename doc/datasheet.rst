@@ -21,8 +21,10 @@ current-steering DAC in its first stage. The code is found by a
 successive-approximation search that reuses the hold's reset switch, a
 StrongARM latch and the logic block trim_sar. The trim step is taken from a
 replica of the input pair, so it follows the pair's gm over temperature and
-is a fixed fraction of VCM. The OTA and its trim DAC form ota_core, which is
-drawn in common centroid.
+is a fixed fraction of VCM. The OTA and its trim DAC form ota_core. Every
+analog block is drawn, with its matched devices in common centroid or
+mirror symmetry with dummies, and the figures of this datasheet are
+simulated on their extracted netlists unless a run says otherwise.
 
 The block diagram shows the signal path and the calibration loop.
 
@@ -194,10 +196,10 @@ take the held value from 200 ns after p2 rises until p2 falls.
 4 Results
 ---------
 
-Every figure comes from one of the runs in the following table. In every
-run the blocks other than ota_core are schematics with estimated wire loads.
-In runs A, B and G trim_sar is co-simulated from its synthesised netlist,
-and in run C from its RTL.
+Every figure comes from one of the runs in the following table. In runs A
+and C all five analog blocks are simulated as their extracted netlists, with
+the routing between them as estimated wire loads. In runs A and G trim_sar is
+co-simulated from its synthesised netlist, and in run C from its RTL.
 
 .. list-table::
    :header-rows: 1
@@ -208,29 +210,21 @@ and in run C from its RTL.
      - Commit
      - View
    * - A
-     - ``signoff run signoff/decant-hold.toml`` (sign-off, ``make check`` in CI)
-     - 578fd2e
-     - ota_core extracted
+     - ``signoff run signoff/decant-hold.toml`` (sign-off, ``make check``)
+     - 3bbcb2f
+     - every block extracted; the model from block runs of the extracted blocks; logic RTL and the routed trim_sar
    * - B
-     - ``signoff run signoff/decant-hold-core.toml`` (sign-off, ``make check`` in CI)
-     - 578fd2e
+     - ``signoff run signoff/decant-hold-core.toml`` (sign-off, ``make check``)
+     - 3bbcb2f
      - ota_core extracted, bias schematic as fixture
    * - C
      - ``make cal-sweep``
-     - cf808f6
-     - ota_core extracted, input pair drawn in 5 um fingers
-   * - E
-     - ``make model SEEDS=20``
-     - 99cee03
-     - real-number model, parameters from block runs with ota_core extracted
-   * - F
-     - ``signoff sim signoff/decant-hold.toml logic flow``
-     - 99cee03
-     - RTL in Icarus, and the routed layout of trim_sar
+     - 21596c8
+     - every block extracted
    * - G
      - ``make corners SEEDS=20``, with convert at ss_hot, ss_cold and ff_cold run by corner
      - ab974ed
-     - ota_core extracted, trim_sar's synthesised netlist co-simulated
+     - ota_core extracted, other blocks schematics with estimated wire loads, S_x at 1/0.15 um
 
 The worst corner and sample of each row are picked from the run's
 spec/values.csv by meas/corner.tcl (for example ``tclsh meas/corner.tcl
@@ -255,17 +249,17 @@ at each corner are given in the following table.
    * - Largest held error at 0.4, 0.8 and 1.2 V after trim (mV)
      - 1.5
      - A
-     - 0.199
-     - 0.183
-     - 0.211
-     - 0.192
+     - 0.273
+     - 0.279
+     - 0.298
+     - 0.210
    * - Held error at 0.8 V after trim (mV)
      - ±1.5
      - A
-     - 0.175
-     - 0.137
-     - 0.184
-     - 0.191
+     - 0.081
+     - 0.082
+     - 0.132
+     - 0.016
    * - Trim DAC DNL, largest of 20 seeds (LSB)
      - 0.5
      - B
@@ -276,17 +270,24 @@ at each corner are given in the following table.
    * - SFDR, 0.8 Vpp at 171.875 kHz, no trim (dB)
      - ≥ 60
      - A
-     - 100.2
-     - 86.0
-     - 84.6
-     - 91.4
+     - 97.3
+     - 91.7
+     - 89.8
+     - 99.3
+   * - SFDR, 0.8 Vpp at 953.125 kHz, sampling path, no trim (dB)
+     - ≥ 60
+     - A
+     - 89.4
+     - 80.6
+     - 79.7
+     - 86.8
    * - Settling error 200 ns after the hold edge (mV)
      - 1.0
      - A
-     - 0.131
-     - 0.135
-     - 0.107
-     - 0.108
+     - 0.130
+     - 0.297
+     - 0.118
+     - 0.106
    * - Calibration time from reset release (us)
      - 60
      - A
@@ -297,7 +298,7 @@ at each corner are given in the following table.
    * - Supply current at 2 MS/s (uA)
      - 600
      - A
-     - 258.1
+     - 261.7
      -
      -
      -
@@ -312,22 +313,22 @@ at each corner are given in the following table.
      - ≥ 10
      - A
      - 16.2
-     - 12.6
-     - 18.1
+     - 12.5
+     - 18.0
      - 20.9
    * - Hold-loop phase margin (deg)
      - ≥ 60
      - A
-     - 75.1
-     - 76.4
-     - 84.2
-     - 73.2
+     - 75.0
+     - 76.2
+     - 84.0
+     - 73.0
    * - Start-up after the 10 us supply ramp (us)
      - 5
      - A
-     - 0.80
-     - 1.62
-     - 2.45
+     - 0.73
+     - 1.58
+     - 2.39
      - 0.00
 
 The rows of the real-number model and of the search logic are given in the
@@ -346,49 +347,49 @@ following table. The model's rows cover 20 seeds at each corner.
      - ff_cold
    * - Held error at 0.8 V after trim, model (mV)
      - ±1.5
-     - E
-     - -0.257 to +0.196
-     - -0.272 to +0.158
-     - -0.301 to +0.171
-     - -0.302 to +0.147
+     - A
+     - -0.364 to +0.170
+     - -0.341 to +0.212
+     - -0.272 to +0.238
+     - -0.336 to +0.232
    * - Untrimmed held error at 0.8 V, model (mV)
      -
-     - E
-     - -4.67 to +4.37
-     - -4.64 to +4.27
-     - -4.62 to +4.44
-     - -4.74 to +4.44
+     - A
+     - -6.63 to +3.75
+     - -6.62 to +3.58
+     - -6.60 to +3.79
+     - -6.67 to +3.97
    * - Largest model against transistor difference (mV)
      - 0.3
-     - E
-     - 0.108
+     - A
+     - 0.211
      -
      -
      -
    * - Logic bench failures, of 7104 checks
      - 0
-     - F
+     - A
      - 0
      -
      -
      -
    * - Unknown outputs after reset
      - 0
-     - F
+     - A
      - 0
      -
      -
      -
    * - Worst setup and hold slack, slow and fast, 5% derate (ns)
      - ≥ 0
-     - F
+     - A
      - 147.79, 0.152
      -
      -
      -
    * - Routing DRC and antenna violations
      - 0
-     - F
+     - A
      - 0
      -
      -
@@ -398,14 +399,19 @@ Over 20 mismatch seeds at each corner the whole circuit holds 0.8 V within
 -0.213 to +0.214 mV at tt, -0.276 to +0.199 mV at ss_hot, -0.211 to
 +0.203 mV at ss_cold and -0.224 to +0.284 mV at ff_cold after trim, and its
 largest error over 0.4, 0.8 and 1.2 V is 0.299 mV (run G). The untrimmed
-held error spans -4.49 to +4.96 mV and the codes 21 to 40.
+held error spans -4.49 to +4.96 mV and the codes 21 to 40. Run G predates
+the wider S_x and the drawn blocks and has not been repeated on them. Run A
+holds the whole circuit at each corner with nominal devices, and the model
+over 20 seeds a corner.
 
 The model's difference is taken over codes 0, 1, 2, 4, 8, 16, 32, 63 and
 the search's code 33, each at 0.4, 0.8 and 1.2 V, against the whole circuit
 holding the same code.
 
 Trim DNL and supply current are specified at tt only. Every one of the 20
-seeds is monotonic, and the largest INL is 0.136 LSB. The SFDR and supply
+seeds is monotonic, and the largest INL is 0.136 LSB (run B). With bias
+drawn as well, run A gives a largest DNL of 0.221 LSB and INL of
+0.130 LSB. The SFDR and supply
 current benches hold rst_n low, so the code stays at mid-scale. A start-up
 time of 0.00 us means the bias voltages and the boot capacitor are already
 within 1% of their final values when the ramp ends. The stretch rows are met
@@ -439,7 +445,7 @@ over the seeds.
 
 The figure below shows vout and its error against the end of the hold around
 the two hold edges of the settle bench at tt, from run A. Its error at
-200 ns is 0.131 mV.
+200 ns is 0.130 mV.
 
 .. figure:: settling.png
 
@@ -494,27 +500,26 @@ reset release to done.
 
 The search was checked with offsets of -9, -5.7, 5.7 and 9 mV planted on the
 OTA input pair at tt. The largest held error at 0.4, 0.8 and 1.2 V is
-0.164 mV (run A).
+0.410 mV (run A).
 
 The trim step is a fixed fraction of VCM and not of the pair's gm, so a code
 found at one temperature holds at the other. Run C plants an offset of
 -7.5, 0 or 7.5 mV on the input pair, trims at one temperature extreme and
 holds 0.8 V at the other with the code carried over, at ss (1.62 V) and ff
 (1.98 V). Its held errors are plotted below against the 1.5 mV limit by
-doc/plots.tcl, from the record runs/cal-sweep.txt. The largest is 0.57 mV at
-ss and 1.18 mV at ff.
+doc/plots.tcl, from the record runs/cal-sweep.txt. The largest is 0.61 mV at
+ss and 0.82 mV at ff.
 
 .. figure:: cal_sweep.png
 
    Held error after trimming at one temperature extreme and holding at the
    other (run C)
 
-With no offset planted, the held value at ff still moves by 0.6 to 0.7 mV
+With no offset planted, the held value at ff still moves by about 0.4 mV
 between the two temperatures. That part is the held value's own change with
 temperature at ff and 1.98 V (offset drift, finite gain and pedestal
 together), which run C does not separate from the trim. The trim step moves
-the planted cases by a further 0.58 mV at most. Run C predates the redrawn
-input pair and has not been repeated on the layout of commit 297232e.
+the planted cases by a further 0.5 mV at most.
 
 6 Noise
 -------
@@ -523,8 +528,8 @@ The held noise is an estimate, because ngspice's devices are silent in a
 transient and every row of the specification is a noiseless transient. The
 ota bench runs .noise on the
 OTA in the hold loop at 0.8 V with the 2 pF load and adds kT/Cs (46 uV rms
-at 27 C). Run A gives 166 uV rms at tt, 189 uV at ss_hot, 145 uV at ss_cold
-and 153 uV at ff_cold, so the estimate misses the 130 uV target at every
+at 27 C). Run A gives 166 uV rms at tt, 189 uV at ss_hot, 144 uV at ss_cold
+and 152 uV at ff_cold, so the estimate misses the 130 uV target at every
 corner.
 
 The estimate is not a periodic noise analysis. It leaves out the noise that
@@ -540,22 +545,95 @@ bandwidth (Design notes, section 2).
 7 Layout
 --------
 
-ota_core is 159 by 106 um. The OTA column is on the left, with the mirror
-load and the input pair in common centroid, the pair in its own n-well, and
-the Cc MIM with Rz on top. The trim array on the right holds 97 units of
-pfet_01v8 1/20 um (63 binary units, two half-step units and 32 reference
-units) with bit 0 at the centre, inside a ring of 78 dummy units. The
-steering switches, bit inverters and dump diode are placed below.
+Every analog block is drawn by its own Magic script (layout/BLOCK.tcl) with
+the kit's device generators and hand routing, and is signed off alone in a
+configuration of kind analog (signoff/BLOCK.toml): no DRC error in KLayout
+or Magic, an LVS match, and the block's own rows on its extracted netlist.
+The sizes and checks are given in the following table, from the sign-off
+runs of ``make check`` on commit 3bbcb2f. Antenna rules are not run, and
+density rules are not run on these cells. The top level is not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 12 12
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - LVS devices
+     - Wiring (fF)
+   * - ota_core
+     - 159 x 106
+     - 16,823
+     - 136
+     - 2300
+   * - boot_switch
+     - 62.2 x 19.0
+     - 1,179
+     - 20
+     - 112
+   * - flip_hold
+     - 67.7 x 67.2
+     - 4,549
+     - 29
+     - 271
+   * - latch
+     - 15.4 x 21.2
+     - 327
+     - 27
+     - 72
+   * - bias
+     - 137.2 x 74.2
+     - 10,175
+     - 61
+     - 666
+
+ota_core holds the OTA column on the left, with the mirror load and the
+input pair in common centroid, the pair in its own n-well, and the Cc MIM
+with Rz on top. The trim array on the right holds 97 units of pfet_01v8
+1/20 um (63 binary units, two half-step units and 32 reference units) with
+bit 0 at the centre, inside a ring of 78 dummy units. The steering
+switches, bit inverters and dump diode are placed below.
 
 .. figure:: ota_core_layout.png
 
    Layout of ota_core
 
-The picture is drawn by layout/plot_layout.py (``make core``) from the GDS
-that layout/ota_core.tcl writes. It was made on commit 935bcc8, the last
-commit before 297232e to change the layout. In run B the core has no DRC error in KLayout or Magic, matches 136
-devices and 14 ports in LVS, and extracts 2300 fF of wiring. Antenna rules
-are not run, and density rules are not run on this cell.
+flip_hold holds Cs as four 0.5 pF MIM units in common centroid around x,
+with x on the top plates and the met3 bottom plates on a, and places the
+boot_switch cell as S_f, with its boot capacitor away from x. S_x sits
+beside its dummy, and p1e runs between their x columns, so that p1e and
+p1eb couple about equally to x.
+
+.. figure:: flip_hold_layout.png
+
+   Layout of flip_hold: the switch row at the top, Cs in the middle and the
+   boot_switch cell (S_f) along the bottom
+
+.. figure:: boot_switch_layout.png
+
+   Layout of boot_switch
+
+The latch is mirror-symmetric about one axis, with dummies at the ends of
+the input pair row, the regeneration row and the nfet row, and the tail on
+the axis.
+
+.. figure:: latch_layout.png
+
+   Layout of the latch
+
+bias holds the 24 unit diodes in a column with a dummy at each end, drawn as
+the trim array's unit in its orientation, along the edge that faces the
+trim array. The replica pair and its load are in common centroid with
+dummies, and the VCM/22 divider's units are in one row with a dummy at each
+end.
+
+.. figure:: bias_layout.png
+
+   Layout of bias
+
+The pictures are drawn by layout/plot_layout.py (``make layout``) from the
+GDS files of commit 3bbcb2f.
 
 8 Open items
 ------------
@@ -563,10 +641,12 @@ are not run, and density rules are not run on this cell.
 The following items are not met, as the sign-off's pending list
 (signoff/pending) records them.
 
-* The held noise estimate of 145 to 189 uV rms misses the 130 uV target
+* The held noise estimate of 144 to 189 uV rms misses the 130 uV target
   (section 6).
 * The design plan's 70 dB OTA gain target is missed at tt (69.7 dB), ss_hot
   (66.7 dB) and at ff, 1.62 V, 125 C (61.9 dB). The specification's 60 dB
   row is met.
-* The boot switch's internal clock logic sees 5 to 8% above vdd for under
-  1 ns at each clock edge.
+* The boot switches see up to 9.9% above vdd across a device for under
+  1 ns at the clock edges (1.781 V at ss_hot, run A).
+* signoff labels every figure of run A as a schematic figure, though the
+  run simulates the extracted blocks.

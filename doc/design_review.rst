@@ -5,8 +5,9 @@ The plan was reviewed before any circuit work by reviewers who had only the
 specification and the plan. They worked concrete cases through it and
 reported the faults below, each with its failing case. The table gives the
 severity, the fix taken into the plan and the test or run that covers it. A
-figure in the last column names the run that made it. All figures are from
-schematic simulations with estimated wire loads.
+figure in the last column names the run that made it. Figures in sections 1
+to 5 are from schematic simulations with estimated wire loads unless they
+say otherwise, and those in sections 6 and 7 from the extracted blocks.
 
 1 Findings of the plan review
 -----------------------------
@@ -359,3 +360,159 @@ Three more cases were worked through while the circuit was changed.
        planted, extracted core at tt: -9, -5.7, 5.7 and 9 mV end on codes
        49, 43, 22 and 16, with a largest error of 0.163 mV (sign-off run on
        commit f568f5a).
+
+6 Review of the wider S_x, the nyquist row and the drawn blocks
+-----------------------------------------------------------------
+
+A coherent 0.8 Vpp sine at 61/128 of fs held only 55.0 dB at ss_cold, with
+HD2 the largest spur, because the input current flows through S_x while p1
+tracks (design notes, section 3). The plan was changed so that S_x is
+4/0.15 um with a 2/0.15 um dummy, a short bench of the sampling path holds
+the SFDR at 61/128 to 60 dB at every corner (row sfdr_nyquist), and every
+analog block is drawn and simulated extracted. A reviewer given only the
+specification and the changed plan worked cases through it with one- and
+few-device ngspice runs of the kit and a Magic extraction, with sizes of its
+own where the plan gave none, and reported the findings below. The reviewer
+did not check the real bootstrap circuit, the OTA, the trim DAC, the latch,
+bias start-up, the logic or mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - S_x at 4/0.15 um with a 2/0.15 um dummy, whose inverter (a kit
+       inv_1) takes S_x's gate, steps x by 0.44 mV at ff_cold and 0.20 mV
+       at tt when S_x opens, against the plan's 0.25 mV.
+     - high
+     - Not reproduced on flip_hold as drawn, whose dummy is driven by its
+       own minimum inverter from S_x's gate net. The first layout did
+       double the pedestal through p1eb's coupling to x, and p1e was
+       rerouted (design notes, section 6).
+     - Row flip_hold_pedestal on the extracted flip_hold: 0.0035 to
+       0.081 mV over the corners, largest at ff_cold (``signoff run
+       signoff/flip_hold.toml``). Row pedestal on the switch bench and the
+       held-error rows, which the trim does not correct for the pedestal,
+       at every corner (section 7).
+   * - 2
+     - S_x at 2/0.15 um already holds 72 dB at 61/128 in the reviewer's
+       tracking network, so the row would pass that size with 12 dB to
+       spare and only 1/0.15 um fails it.
+     - medium
+     - S_x stays at 4/0.15 um for its margin, since the drawn pedestal is
+       small (case 1). The planted fault is S_x drawn with S_r's
+       1/0.15 um cell.
+     - Fault sx_narrow, caught by row sfdr_nyquist (section 7).
+   * - 3
+     - If the dummy's inverter took p1e ahead of S_x's gate buffer, the
+       dummy would turn on 0.07 to 0.17 ns early and cancel only 30%.
+     - medium
+     - The inverter is inside flip_hold and takes p1e, S_x's own gate net.
+     - Row flip_hold_pedestal, as for case 1.
+   * - 4
+     - The plan has no rule on coupling into x. 0.5 fF from a boosted gate
+       or a phase line moves the held value by 0.5 to 0.75 mV, which the
+       trim does not see.
+     - medium
+     - x is on the MIM top plates with the met3 bottom plates on a, S_f's
+       boot capacitor is kept away from x, and p1e and p1eb couple to x
+       about equally (0.152 and 0.142 fF). Every coupling inside the drawn
+       blocks is in their extracted netlists. The top level, which is not
+       drawn, must run x short and shielded (cells/decant_hold.sp).
+     - Held-error, sfdr and sfdr_nyquist rows on the extracted IP
+       (section 7).
+   * - 5
+     - With every block drawn and its estimated wire loads gone, the
+       routing between the blocks (x, a, vout, vbp, vbpd, the phases) was
+       neither drawn nor estimated.
+     - medium
+     - Estimated loads of that routing in cells/decant_hold.sp, and in
+       benches/wires.inc for the benches that instance the blocks of the
+       hold path directly.
+     - Every whole-circuit row. Row model_agreement reads 0.264 mV with
+       the loads in the whole circuit only and 0.211 mV with them in the
+       model's block runs too (``signoff sim signoff/decant-hold.toml
+       model_check --corner tt`` on the working tree before commit
+       3bbcb2f).
+   * - 6
+     - S_x at 4/0.15 um is 651 ohm at ss_cold and 759 ohm at ss_hot, not
+       about 0.5 kohm, so x moves 3.8 mV at 5 uA.
+     - low
+     - The size comment in cells/flip_hold.sp gives 0.65 to 0.76 kohm at
+       ss.
+     - Row sfdr_nyquist at ss_hot and ss_cold (section 7).
+   * - 7
+     - Tightening reltol to 1e-5 for the nyquist bench costs 34 times the
+       CPU for no gain, and the plan's CPU table has no line for the four
+       new block configurations.
+     - low
+     - The benches keep ngspice's default tolerances with KLU. The CI wall
+       time is measured and printed.
+     - README, section 3.
+
+7 Cases of the Nyquist and layout work
+--------------------------------------
+
+The cases below were worked through while the sampling path was changed
+and the blocks were drawn. The sign-off run named in this section is
+``make check`` on commit 3bbcb2f, with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 0.8 Vpp sine at 61/128 of fs held 55.0 dB at ss_cold and 58.2 dB
+       at ss_hot, HD2 the largest spur. The input current through the
+       1/0.15 um S_x moved x with the input's slope, and S_x's resistance
+       with it.
+     - high
+     - S_x is 4/0.15 um with a 2/0.15 um dummy (design notes, section 3).
+     - Row sfdr_nyquist on the nyquist bench at every corner: 89.4, 80.6,
+       79.7 and 86.8 dB at tt, ss_hot, ss_cold and ff_cold (sign-off run).
+       Row sfdr at 11/128 rose from 84.6 dB at its worst to 89.8 dB.
+   * - 2
+     - S_x drawn with S_r's 1/0.15 um cell, a slip of one word in the
+       layout script and one in the schematic, would go unseen by every
+       row at 11/128.
+     - medium
+     - Kept as the planted fault sx_narrow (tests/faults/sx_narrow.patch).
+     - Caught by row sfdr_nyquist: 54.4 dB at ss_cold, two corners outside
+       (sign-off run).
+   * - 3
+     - A replica gate strap run to the wrong riser in bias would put both
+       replica gates on VCM and leave the trim with no step.
+     - medium
+     - Kept as the planted layout fault bias_replica_gate
+       (tests/faults/bias_replica_gate.patch).
+     - Caught by lvs of the bias configuration, which finds XR2's gate on
+       vcm (sign-off run).
+   * - 4
+     - The boot-capacitor fault patched the schematic alone, which no
+       longer applies once boot_switch is drawn, so the sign-off run of
+       commit 3bbcb2f reported it as an error, not a catch.
+     - medium
+     - The patch now draws the quarter-size capacitor in the layout too,
+       and its entry rebuilds boot_switch and flip_hold.
+     - The switch bench on the patched copy gives 256.5 ohm at ss_hot
+       against 200 ohm (``signoff sim signoff/decant-hold.toml switch
+       --corner ss_hot``). The next sign-off run checks the catch.
+   * - 5
+     - The held value remembered the sample before it by 8 to 9 uV one
+       period after a 0.4 V step (design notes, section 7).
+     - low
+     - Traced to vbp, which the reset step of vout kicks through M5 and M7.
+       The filter stays for its noise; with the wider S_x the memory is
+       below 1 uV at tt and 4 uV at ss_cold.
+     - Switching hold with four periods at each level, schematic, scratch
+       decks not kept.
