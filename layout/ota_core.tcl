@@ -8,24 +8,10 @@ set output build/gds/ota_core.gds
 # Drawing helpers
 # ----------------------------------------------------------------------
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc centred {x y half_x half_y} {
-    box values [grid [expr {$x - $half_x}]]um [grid [expr {$y - $half_y}]]um \
-        [grid [expr {$x + $half_x}]]um [grid [expr {$y + $half_y}]]um
-}
+source layout/draw.tcl
 
 proc mcon {x y {half_x 0.085} {half_y 0.3}} { centred $x $y $half_x $half_y; sky130::mcon_draw }
 proc via1 {x y} { centred $x $y 0.13 0.13; sky130::via1_draw }
-proc via2 {x y} { centred $x $y 0.14 0.14; sky130::via2_draw }
-proc via3 {x y} { centred $x $y 0.16 0.16; sky130::via3_draw }
 
 # m1 up to m4 where no m3 wire passes, with m3 enough for its minimum area
 proc stack {x y} {
@@ -45,23 +31,6 @@ proc hwire {layer y x1 x2 {width 0.36}} {
 proc vwire {layer x y1 y2 {width 0.26}} {
     set half [expr {$width / 2}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc pin {name layer x y} {
-    centred $x $y 0.05 0.05
-    label $name c $layer
-}
-
-# Every device is one kit-generated cell, centred on its own origin.
-proc device {cell type params} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
 }
 
 # Source/drain contact columns of a generated MOS, drain first. Other
