@@ -10,9 +10,6 @@ set output build/gds/bias.gds
 
 source layout/draw.tcl
 
-proc mcon {x y {half_x 0.085} {half_y 0.3}} { centred $x $y $half_x $half_y; sky130::mcon_draw }
-proc via1 {x y} { centred $x $y 0.13 0.13; sky130::via1_draw }
-
 # m1 up to m3, and on to m4
 proc stack2 {x y} {
     via1 $x $y
@@ -25,17 +22,6 @@ proc stack3 {x y} {
     centred $x $y 0.25 0.25
     paint m3
     via3 $x $y
-}
-
-proc hwire {layer y x1 x2 {width 0.36}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {min($x1, $x2) - 0.13}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + 0.13}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
 # Source/drain contact columns of a generated MOS, drain first

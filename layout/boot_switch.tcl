@@ -9,18 +9,10 @@ set output build/gds/boot_switch.gds
 # ----------------------------------------------------------------------
 
 source layout/draw.tcl
+array set wire_width {h 0.4 v 0.2}
 
-proc mcon {x y {half_x 0.085} {half_y 0.3}} { centred $x $y $half_x $half_y; sky130::mcon_draw }
-
-# The kit's via1 widens m1 sideways, which shorts the contact columns of a
-# 0.15 um device, so both metals are stretched along y here instead.
-proc via1 {x y} {
-    centred $x $y 0.13 0.13
-    paint via1
-    centred $x $y 0.13 0.18
-    paint m1
-    paint m2
-}
+# column vias, since the kit's via1 widens m1 into the next column
+proc via1 {x y} { via1_column $x $y }
 
 # m1 up to m4 where no m3 wire passes, with m3 enough for its minimum area
 proc stack {x y} {
@@ -29,31 +21,6 @@ proc stack {x y} {
     centred $x $y 0.25 0.25
     paint m3
     via3 $x $y
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {min($x1, $x2) - 0.13}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + 0.13}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# Where the generator puts the guard ring, diffusion, gate contact and
-# contact columns of a one-finger MOS with its gate contact on top
-proc outline {kind w l} {
-    set n [expr {$kind eq "n"}]
-    dict create \
-        half_h [expr {$w / 2.0 + ($n ? 0.715 : 0.74)}] \
-        half_w [expr {0.875 + ($l - 0.15) / 2.0}] \
-        ring   [expr {0.79 + ($l - 0.15) / 2.0}] \
-        diff   [expr {$n ? -0.155 : -0.18}] \
-        gate_y [expr {$w / 2.0 + ($n ? 0.12 : 0.14)}] \
-        stripe [expr {$l / 2.0 + 0.145}] \
-        pad    [expr {$l > 0.15 ? 0.23 : 0.145}]
 }
 
 # ----------------------------------------------------------------------

@@ -17,8 +17,40 @@ proc centred {x y half_x half_y} {
         [grid [expr {$x + $half_x}]]um [grid [expr {$y + $half_y}]]um
 }
 
+proc mcon {x y {half_x 0.085} {half_y 0.3}} { centred $x $y $half_x $half_y; sky130::mcon_draw }
+proc via1 {x y} { centred $x $y 0.13 0.13; sky130::via1_draw }
 proc via2 {x y} { centred $x $y 0.14 0.14; sky130::via2_draw }
 proc via3 {x y} { centred $x $y 0.16 0.16; sky130::via3_draw }
+
+# The kit's via1 widens m1 sideways, which shorts the contact columns of a
+# 0.15 um device, so this one stretches both metals along y instead.
+proc via1_column {x y} {
+    centred $x $y 0.13 0.13
+    paint via1
+    centred $x $y 0.13 0.18
+    paint m1
+    paint m2
+}
+
+# Default wire widths, which a script may set before it draws
+array set wire_width {h 0.36 v 0.26}
+
+proc hwire {layer y x1 x2 {width {}}} {
+    if {$width eq ""} {
+        set width $::wire_width(h)
+    }
+    set half [expr {$width / 2}]
+    rect $layer [expr {min($x1, $x2) - 0.13}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + 0.13}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width {}}} {
+    if {$width eq ""} {
+        set width $::wire_width(v)
+    }
+    set half [expr {$width / 2}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
 
 proc pin {name layer x y} {
     centred $x $y 0.05 0.05
@@ -35,4 +67,18 @@ proc device {cell type params} {
 proc place {cell x y {orientation 0}} {
     box values 0 0 0 0
     getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# Where the generator puts the guard ring, diffusion, gate contact and
+# contact columns of a one-finger MOS with its gate contact on top
+proc outline {kind w l} {
+    set n [expr {$kind eq "n"}]
+    dict create \
+        half_h [expr {$w / 2.0 + ($n ? 0.715 : 0.74)}] \
+        half_w [expr {0.875 + ($l - 0.15) / 2.0}] \
+        ring   [expr {0.79 + ($l - 0.15) / 2.0}] \
+        diff   [expr {$n ? -0.155 : -0.18}] \
+        gate_y [expr {$w / 2.0 + ($n ? 0.12 : 0.14)}] \
+        stripe [expr {$l / 2.0 + 0.145}] \
+        pad    [expr {$l > 0.15 ? 0.23 : 0.145}]
 }

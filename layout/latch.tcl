@@ -9,20 +9,9 @@ set output build/gds/latch.gds
 # ----------------------------------------------------------------------
 
 source layout/draw.tcl
+array set wire_width {h 0.26 v 0.26}
 
 proc mcon {x y {half_x 0.3} {half_y 0.085}} { centred $x $y $half_x $half_y; sky130::mcon_draw }
-proc via1 {x y} { centred $x $y 0.13 0.13; sky130::via1_draw }
-
-proc hwire {layer y x1 x2 {width 0.26}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {min($x1, $x2) - 0.13}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + 0.13}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
 
 # li from source contact columns across to the guard ring between them
 proc tie {x1 x2 y1 y2} {
