@@ -24,16 +24,6 @@ proc stack3 {x y} {
     via3 $x $y
 }
 
-# Source/drain contact columns of a generated MOS, drain first
-proc stripes {x nf l} {
-    set pitch [expr {$l + 0.29}]
-    set list {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend list [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
-    return $list
-}
-
 # ----------------------------------------------------------------------
 # Device cells
 # ----------------------------------------------------------------------

@@ -69,6 +69,16 @@ proc place {cell x y {orientation 0}} {
     getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
 }
 
+# Source/drain contact columns of a generated MOS, drain first
+proc stripes {x nf l} {
+    set pitch [expr {$l + 0.29}]
+    set list {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend list [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    return $list
+}
+
 # Where the generator puts the guard ring, diffusion, gate contact and
 # contact columns of a one-finger MOS with its gate contact on top
 proc outline {kind w l} {

@@ -19,21 +19,12 @@ proc stack {x y} {
     via3 $x $y
 }
 
-# Source/drain contact columns of a generated MOS, drain first. Other
-# offsets below (2.415, 2.705 and the like) are where the generator puts
-# the gate contacts and guard rings for these sizes.
-proc stripes {x nf l} {
-    set pitch [expr {$l + 0.29}]
-    set list {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend list [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
-    return $list
-}
-
 # ----------------------------------------------------------------------
 # Device cells
 # ----------------------------------------------------------------------
+
+# Offsets below (2.415, 2.705 and the like) are where the generator puts
+# the gate contacts and guard rings for these sizes.
 
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
