@@ -504,15 +504,14 @@ and the blocks were drawn. The sign-off run named in this section is
      - medium
      - The patch now draws the quarter-size capacitor in the layout too,
        and its entry rebuilds boot_switch and flip_hold.
-     - The switch bench on the patched copy gives 256.5 ohm at ss_hot
-       against 200 ohm (``signoff sim signoff/decant-hold.toml switch
-       --corner ss_hot``). The next sign-off run checks the catch.
+     - Caught by row input_switch_ron: 256.5 ohm at ss_hot against
+       200 ohm (sign-off run of CI on a clean clone of commit e07e4d9).
    * - 5
      - The held value remembered the sample before it by 8 to 9 uV one
        period after a 0.4 V step (design notes, section 7).
      - low
      - Traced to vbp, which the reset step of vout kicks through M5 and M7.
-       The filter stays for its noise; with the wider S_x the memory is
+       The filter stays for its noise. With the wider S_x the memory is
        below 1 uV at tt and 4 uV at ss_cold.
      - Switching hold with four periods at each level, schematic, scratch
        decks not kept.

@@ -43,7 +43,8 @@ through sky130_fd_sc_hd__buf_2 cells. In the whole-circuit benches trim_sar
 runs as its synthesised sky130_fd_sc_hd netlist (the OpenROAD flow's
 synthesis, with the kit's Verilog cell models) in Icarus inside ngspice
 through d_cosim. The RTL is simulated in the logic bench. Each analog
-block's layout is drawn by its own Magic script, layout/BLOCK.tcl, and
+block's layout is drawn by its own Magic script, layout/BLOCK.tcl, with the
+drawing procedures that layout/draw.tcl holds for all of them, and
 flip_hold places the boot_switch cell for S_f. The top level is not drawn,
 so the routing between the blocks is carried as estimated wire loads in
 cells/decant_hold.sp and, for benches that instance the blocks directly, in
@@ -403,9 +404,8 @@ same figures.
 
 Each fault is a patch that signoff applies to a copy of the project, with
 the row that must fail. The figure is the one that caught it in the
-sign-off run of commit 3bbcb2f; the boot capacitor's patch was redrawn for
-the drawn boot switch after that run, and its catch is the run of the
-switch bench on the patched copy at ss_hot.
+sign-off run of CI (`bash .ci/run` on a clean clone) on commit e07e4d9,
+whose figures are otherwise those of commit 3bbcb2f to the last digit.
 
 | Fault | Patch | Row that catches it | Figure |
 |---|---|---|---|
@@ -447,8 +447,10 @@ are listed in the following table.
 `make check` is the test command that CI runs. It runs the six
 configurations side by side (decant-hold, decant-hold-core and one for each
 of boot_switch, flip_hold, latch and bias); on commit 3bbcb2f it took
-21 min 54 s of wall time and 148 min of CPU on 8 cores, and .ci/run prints
-its own wall time. The run targets write their figures, with the date and
+21 min 54 s of wall time and 148 min of CPU on 8 cores. .ci/run prints its
+own wall time, 20 min 31 s on a clean clone of commit e07e4d9 with an
+empty HOME, where every block configuration ended on SIGNOFF PASS and
+decant-hold on SIGNOFF OPEN with held_noise its only open row. The run targets write their figures, with the date and
 commit, to runs/. signoff is a tool the project
 needs and does not contain; only its last line SIGNOFF PASS is signed off.
 
