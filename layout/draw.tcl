@@ -92,3 +92,40 @@ proc outline {kind w l} {
         stripe [expr {$l / 2.0 + 0.145}] \
         pad    [expr {$l > 0.15 ? 0.23 : 0.145}]
 }
+
+# An ABBA pair in 2-finger cells of 10/1 um centred on xc, a dummy at each
+# end, bodies on the common source: A's outer drains at y + 1.5, B's at
+# y - 1.5, sources at y, A's gates on m1 at y + 6.73, B's on m2 at y + 7.5
+proc abba_pair {cell xc y} {
+    set roles {dummy a b b a dummy}
+    for {set i 0} {$i < 6} {incr i} {
+        set x [expr {$xc + ($i - 2.5) * 3.72}]
+        set role [lindex $roles $i]
+        place $cell $x $y
+        foreach sx [stripes $x 2 1] k {0 1 2} {
+            if {$role eq "dummy" || $k == 1} {
+                via1 $sx $y
+            } elseif {$role eq "a"} {
+                via1 $sx [expr {$y + 1.5}]
+            } else {
+                via1 $sx [expr {$y - 1.5}]
+            }
+        }
+        if {$role eq "dummy"} {
+            rect m1 [expr {$x - 1.405}] [expr {$y + 4.8}] [expr {$x + 1.405}] [expr {$y + 5.435}]
+        } else {
+            rect m1 [expr {$x - 1.125}] [expr {$y + 5.205}] [expr {$x + 1.125}] [expr {$y + 5.435}]
+        }
+        if {$role eq "a"} {
+            vwire m1 $x [expr {$y + 5.3}] [expr {$y + 6.73}] 0.4
+        } elseif {$role eq "b"} {
+            via1 $x [expr {$y + 5.32}]
+            vwire m2 $x [expr {$y + 5.32}] [expr {$y + 7.5}]
+        }
+    }
+    for {set i 0} {$i <= 6} {incr i} {
+        set x [expr {$xc + ($i - 3) * 3.72}]
+        mcon $x $y
+        via1 $x $y
+    }
+}

@@ -109,37 +109,7 @@ foreach net {vbpd d5 d4 d3 d2 d1 d0 dh dr dh1} {
 # ----------------------------------------------------------------------
 
 # ABBA, M1 outside and M2 inside, a dummy at each end, bodies on the tail
-set roles {dummy a b b a dummy}
-for {set i 0} {$i < 6} {incr i} {
-    set x [expr {$xo + ($i - 2.5) * 3.72}]
-    set role [lindex $roles $i]
-    place ota_core_pair $x $yp
-    foreach sx [stripes $x 2 1] k {0 1 2} {
-        if {$role eq "dummy" || $k == 1} {
-            via1 $sx $yp
-        } elseif {$role eq "a"} {
-            via1 $sx [expr {$yp + 1.5}]
-        } else {
-            via1 $sx [expr {$yp - 1.5}]
-        }
-    }
-    if {$role eq "dummy"} {
-        rect m1 [expr {$x - 1.405}] [expr {$yp + 4.8}] [expr {$x + 1.405}] [expr {$yp + 5.435}]
-    } else {
-        rect m1 [expr {$x - 1.125}] [expr {$yp + 5.205}] [expr {$x + 1.125}] [expr {$yp + 5.435}]
-    }
-    if {$role eq "a"} {
-        vwire m1 $x [expr {$yp + 5.3}] [expr {$yp + 6.73}] 0.4
-    } elseif {$role eq "b"} {
-        via1 $x [expr {$yp + 5.32}]
-        vwire m2 $x [expr {$yp + 5.32}] [expr {$yp + 7.5}]
-    }
-}
-for {set i 0} {$i <= 6} {incr i} {
-    set x [expr {$xo + ($i - 3) * 3.72}]
-    mcon $x $yp
-    via1 $x $yp
-}
+abba_pair ota_core_pair $xo $yp
 
 hwire m2 [expr {$yp + 1.5}] $xinja [expr {$xo + 1.5 * 3.72 + 1.29}]
 hwire m2 $yp [expr {$xo - 11.16}] [expr {$xo + 11.16}]
@@ -152,6 +122,7 @@ hwire m2 [expr {$yp + 7.5}] [expr {$xo - 0.5 * 3.72}] [expr {$xo + 0.5 * 3.72}] 
 # ----------------------------------------------------------------------
 
 # M3 on the outer pair, M4 inside, both gates on inj_a
+set roles {dummy a b b a dummy}
 for {set i 0} {$i < 6} {incr i} {
     set x [expr {$xo + ($i - 2.5) * 5.72}]
     set role [lindex $roles $i]
