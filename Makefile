@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEEDS    ?= 20
 CORNERS  := tt ss_hot ss_cold ff_cold
 BENCHES  := convert sfdr nyquist settle supply startup ota dnl switch latch bias
-BLOCKS   := ota_core boot_switch flip_hold latch bias
+BLOCKS   := ota_core boot_switch flip_hold latch bias decant_hold_analog
 RUNS     := runs
 
 .PHONY: all build typ test check corners crossings cal-sweep model clean
@@ -143,15 +143,17 @@ layout: $(BLOCKS:%=build/gds/%.gds)
 
 # Magic can stop on a script error without failing, so the GDS is removed
 # first and must exist afterwards.
-build/gds/%.gds: layout/%.tcl
-	mkdir -p $(dir $@)
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p $(dir $@) build/lef
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
 	    < /dev/null > build/gds/$*.log 2>&1
 	test -s $@
 
-# flip_hold places boot_switch's own cell
+# flip_hold places boot_switch's own cell, and the macro every block's
 build/gds/flip_hold.gds: build/gds/boot_switch.gds
+build/gds/decant_hold_analog.gds: build/gds/flip_hold.gds build/gds/ota_core.gds \
+    build/gds/bias.gds build/gds/latch.gds
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ foreach temp [dict keys $extreme] {
     foreach offset $offsets {
         dict set decks [run_name search $temp $offset] \
             [command::deck benches/convert.sp [command::header $temp] {} \
-                 [command::plant xdut.xcore $offset]]
+                 [command::plant xdut.xanalog $offset]]
     }
 }
 set searches [command::run $dir $decks]
@@ -41,7 +41,7 @@ foreach temp [dict keys $extreme] {
         set model [command::code_model $dir $code]
         dict set decks [run_name hold $temp $offset] \
             [command::deck benches/cal_hold.sp [command::header [dict get $extreme $temp]] \
-                 [list $model] [command::plant xdut.xcore $offset]]
+                 [list $model] [command::plant xdut.xanalog $offset]]
     }
 }
 set holds [command::run $dir $decks]

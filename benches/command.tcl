@@ -38,19 +38,21 @@ proc command::header {{temp {}}} {
     return $text
 }
 
-# Paths of the input-pair devices on the OTA's inverting input, below the
-# top level's ota_core instance, in the sign-off netlist (schematic or
-# extracted, whose devices are renumbered and may be split in fingers)
-proc command::pair_devices {} {
+# Paths of the input-pair devices on the OTA's inverting input (x in the
+# analog macro) below a cell, in the sign-off netlist (schematic or
+# extracted, whose devices are renumbered, flattened and may be split in
+# fingers)
+proc command::pair_devices {{top decant_hold_analog} {port x}} {
     variable pair_master
     set text [slurp [env SIGNOFF_NETLIST]]
-    if {"ota_core" ni [dict keys [netlist::subckts $text]]} {
+    if {$top eq "ota_core" && "ota_core" ni [dict keys [netlist::subckts $text]]} {
         append text \n [slurp cells/ota_core.sp]
     }
-    return [netlist::gate_devices $text ota_core inn $pair_master]
+    return [netlist::gate_devices $text $top $port $pair_master]
 }
 
-# ngspice lines that shift the threshold of every pair device by offset_mv
+# ngspice lines that shift the threshold of every pair device below the
+# macro instance prefix by offset_mv
 proc command::plant {prefix offset_mv} {
     variable pair_master
     set lines {}

@@ -50,7 +50,7 @@ CSAR   vout   0      2p
 .option klu
 .control
 set num_threads=1
-save v(vdd) v(vout) v(done) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
+save v(vdd) v(vout) v(done) v(xdut.xanalog.c5) v(xdut.xanalog.c4) v(xdut.xanalog.c3) v(xdut.xanalog.c2) v(xdut.xanalog.c1) v(xdut.xanalog.c0)
 tran 5n 68u
 
 * untrimmed, code 32 with the half cell off
@@ -64,12 +64,12 @@ meas tran vh find v(vout) at=67.94u
 meas tran vsup find v(vdd) at=61u
 let threshold = vsup/2
 meas tran tdone when v(done)=$&threshold rise=1
-meas tran b5 find v(xdut.c5) at=67.9u
-meas tran b4 find v(xdut.c4) at=67.9u
-meas tran b3 find v(xdut.c3) at=67.9u
-meas tran b2 find v(xdut.c2) at=67.9u
-meas tran b1 find v(xdut.c1) at=67.9u
-meas tran b0 find v(xdut.c0) at=67.9u
+meas tran b5 find v(xdut.xanalog.c5) at=67.9u
+meas tran b4 find v(xdut.xanalog.c4) at=67.9u
+meas tran b3 find v(xdut.xanalog.c3) at=67.9u
+meas tran b2 find v(xdut.xanalog.c2) at=67.9u
+meas tran b1 find v(xdut.xanalog.c1) at=67.9u
+meas tran b0 find v(xdut.xanalog.c0) at=67.9u
 
 let untrimmed = (vu - 0.8)*1000
 let err_mid   = (vm - 0.8)*1000

@@ -9,7 +9,7 @@ set offset [command::env SIGNOFF_OFFSET_MV]
 
 # convert, with the offset planted on every device of the pair's inverting side
 set deck [command::deck benches/convert.sp [command::header] {} \
-    [command::plant xdut.xcore $offset]]
+    [command::plant xdut.xanalog $offset]]
 set log [dict get [command::run $dir [dict create planted $deck]] planted]
 
 foreach name {untrimmed_mv final_code held_error_mv cal_time_us} {

@@ -45,11 +45,11 @@ CSAR   vout   0      2p
 .option klu
 .control
 set num_threads=1
-save v(xdut.vbp) v(xdut.vbpc) v(xdut.vbpd) v(xdut.xin.top) v(xdut.xin.bottom)
+save v(xdut.xanalog.vbp) v(xdut.xanalog.vbpc) v(xdut.xanalog.vbpd) v(xdut.xanalog.xin_top) v(xdut.xanalog.xin_bottom)
 tran 5n 30u uic
 
 let last = 10e-6
-foreach node xdut.vbp xdut.vbpc xdut.vbpd
+foreach node xdut.xanalog.vbp xdut.xanalog.vbpc xdut.xanalog.vbpd
   let wave = v($node)
   let final = wave[length(wave)-1]
   let outside = abs(wave - final) gt 0.01*abs(final)
@@ -60,7 +60,7 @@ foreach node xdut.vbp xdut.vbpc xdut.vbpd
 end
 
 * boot capacitor, read late in each off phase
-let boot_wave = v(xdut.xin.top) - v(xdut.xin.bottom)
+let boot_wave = v(xdut.xanalog.xin_top) - v(xdut.xanalog.xin_bottom)
 let boot = vector(60)
 let period = 0
 while period < 60
