@@ -129,7 +129,7 @@ model: build
 # Layout
 # ----------------------------------------------------------------------
 
-.PHONY: core layout
+.PHONY: core layout wires
 
 core: build/gds/ota_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/ota_core_layout.png
@@ -140,6 +140,20 @@ layout: $(BLOCKS:%=build/gds/%.gds)
 	for block in $(BLOCKS); do \
 	    $(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
+
+# Couplings of x and a in the macro's extraction, and the routing loads
+# that benches/wires.inc gives the benches that instance blocks directly
+wires: $(BLOCKS:%=build/gds/%.gds)
+	mkdir -p $(RUNS)
+	signoff extract signoff/decant_hold_analog.toml decant_hold_analog
+	signoff extract signoff/decant-hold-core.toml ota_core
+	for block in boot_switch flip_hold latch bias; do \
+	    signoff extract signoff/$$block.toml $$block || exit 1; \
+	done
+	record=$(RUNS)/couplings.txt; \
+	$(call record_head,$@) > $$record; \
+	tclsh layout/couplings.tcl build/extracted benches/wires.inc \
+	    "the extraction of commit $$(git rev-parse --short HEAD)" >> $$record
 
 # Magic can stop on a script error without failing, so the GDS is removed
 # first and must exist afterwards.

@@ -1,12 +1,13 @@
 * ======================================================================
-* wires.inc  Estimated routing loads between the drawn blocks
+* wires.inc  Routing loads between the drawn blocks
 * ======================================================================
 
-* The same loads as at the top level, for benches that instance the
-* blocks of the hold path directly
-CWA    a      0      8f
-CWX    x      0      8f
-CWOUT  vout   0      32f
-CWVBP  vbp    0      20f
-CWVBPD vbpd   0      20f
-CWVCM  vcm    0      30f
+* Written by layout/couplings.tcl (make wires) from the extraction of commit ba23267: each net's
+* capacitance in the macro's flat extraction less the blocks' own, for
+* benches that instance the blocks of the hold path directly.
+CWA     a       0      16.49f
+CWX     x       0      84.19f
+CWVOUT  vout    0      23.04f
+CWVBP   vbp     0      25.51f
+CWVBPD  vbpd    0      3.48f
+CWVCM   vcm     0      63.44f
