@@ -137,9 +137,10 @@ core: build/gds/ota_core.gds
 
 # Every block and its picture
 layout: $(BLOCKS:%=build/gds/%.gds)
-	for block in $(BLOCKS); do \
+	for block in $(filter-out decant_hold_analog,$(BLOCKS)); do \
 	    $(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/decant_hold_analog.gds doc/decant_hold_analog_layout.png 1400 540
 
 # Couplings of x and a in the macro's extraction, and the routing loads
 # that benches/wires.inc gives the benches that instance blocks directly

@@ -234,7 +234,7 @@ foreach x [list [expr {$row_left + 1.5}] [expr {$x_g2 + 1.5}] [expr {$x_strobe +
 }
 
 # vdd along the top edge, joined to the logic edge's strap on the east side
-set top_strap {152.5 155.5}
+set top_strap [list 152.5 $top]
 set x_vddf [lindex [at_f -18.7 9.43] 0]
 rect m4 [expr {$x_vddf - 0.5}] [lindex $top_strap 0] [expr {$right - 0.3}] [lindex $top_strap 1]
 rect m4 [expr {$right - 3.3}] 15.5 [expr {$right - 1.3}] [lindex $top_strap 1]
@@ -454,12 +454,14 @@ via4 {*}[at_o 7.3 5.0]
 
 # Supply: an array of vias on the OTA column's vdd line, then m4 up the
 # west margin to the top strap, widened wherever the core leaves room
-lassign [at_o 15.0 37.22] vx1 vy1
-lassign [at_o 18.4 37.58] vx2 vy2
-cut via2 $vx1 $vy1 $vx2 $vy2
-rect m3 $vx1 [lindex [at_o 0 37.0] 1] $vx2 [lindex [at_o 0 37.8] 1]
-cut via3 $vx1 [lindex [at_o 0 37.1] 1] $vx2 [lindex [at_o 0 37.7] 1]
-rect m4 {*}[at_o 4.3 37.0] {*}[at_o 18.5 37.8]
+foreach {from to} {15.0 18.4 19.9 36.0} {
+    lassign [at_o $from 37.22] vx1 vy1
+    lassign [at_o $to 37.58] vx2 vy2
+    cut via2 $vx1 $vy1 $vx2 $vy2
+    rect m3 $vx1 [lindex [at_o 0 37.0] 1] $vx2 [lindex [at_o 0 37.8] 1]
+    cut via3 $vx1 [lindex [at_o 0 37.1] 1] $vx2 [lindex [at_o 0 37.7] 1]
+}
+rect m4 {*}[at_o 4.3 37.0] {*}[at_o 36.6 37.8]
 rect m4 {*}[at_o 4.3 37.0] {*}[at_o 14.0 47.2]
 rect m4 {*}[at_o 4.3 37.0] {*}[at_o 5.5 82.0]
 rect m4 [lindex [at_o 4.3 0] 0] [lindex [at_o 0 81.7] 1] [lindex [at_o 20.0 0] 0] [lindex $top_strap 1]
@@ -530,8 +532,15 @@ port_label vout m3 $x_out [expr {$top - 0.15}] signal output
 rect m5 [expr {$xf - 11.0 - 0.8}] $y_trunk [expr {$xf - 11.0 + 0.8}] $top
 port_label vcm  m5 [expr {$xf - 11.0}] [expr {$top - 0.3}] signal input
 port_label ibias m5 $x_ib [expr {$top - 0.3}] signal input
+# Supply pins: the top strap above the OTA's and the bias block's supply
+# columns, and both ends of the logic edge's straps
+foreach x [list [lindex [at_o 12.0 0] 0] [lindex [at_b 30.0 0] 0]] {
+    port_label vdd m4 $x [expr {$top - 0.3}] power inout
+}
 port_label vdd  m4 0.5 $y_vdd power inout
+port_label vdd  m4 [expr {$right - 0.5}] $y_vdd power inout
 port_label vss  m4 0.5 $y_vss ground inout
+port_label vss  m4 [expr {$right - 0.5}] $y_vss ground inout
 
 foreach {name layer x y} [list \
         c5 m3 [lindex $out(c5) 0] 7.5 c4 m3 [lindex $out(c4) 0] 7.5 \

@@ -22,13 +22,14 @@ LAYERS = [
     ((70, 20), "met3",    0x911eb4),
     ((89, 44), "capm",    0x42d4f4),
     ((71, 20), "met4",    0x808000),
+    ((72, 20), "met5",    0x000000),
 ]
 
 WIDTH  = 1400
 HEIGHT = 950
 
 
-def main(gds, png):
+def main(gds, png, width=WIDTH, height=HEIGHT):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -43,13 +44,13 @@ def main(gds, png):
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 2 if layer in (64, 89) else 0
+        props.dither_pattern = 2 if layer in (64, 89) else (1 if layer == 72 else 0)
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
 
     view.zoom_fit()
-    view.save_image_with_options(png, WIDTH, HEIGHT, 1, 1, 0, db.DBox(), False)
+    view.save_image_with_options(png, width, height, 1, 1, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *[int(value) for value in sys.argv[3:5]])
