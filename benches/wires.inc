@@ -2,7 +2,7 @@
 * wires.inc  Routing loads between the drawn blocks
 * ======================================================================
 
-* Written by layout/couplings.tcl (make wires) from the extraction of commit 803d2a9.
+* Written by layout/couplings.tcl (make wires) from the extraction of commit 142ecc2.
 * Each net's capacitance in the macro's flat extraction less the blocks'
 * own, for benches that instance the blocks of the hold path directly.
 CWA     a       0      16.49f

@@ -432,3 +432,76 @@ bits, so a dc sweep starts each code from the previous solution. The whole
 deck still took 47 s of CPU on the loaded machine, and 19 s with KLU as the
 matrix solver, with the same figures to the last digit. The switching hold
 took 25 s, and 20 s with KLU.
+
+8 Analog macro
+--------------
+
+decant_hold_analog places the five blocks as their own scripts draw them,
+so each block keeps its own configuration and its figures. The macro's
+script (layout/decant_hold_analog.tcl) places every block from a point of
+its own: x on one line from flip_hold's x track to the OTA's inverting
+input, S_in mirrored beside flip_hold with its a port level with
+flip_hold's a, bias with its unit diodes facing the trim array and its
+vbpd level with the OTA's, and the latch under the OTA's output column.
+
+**The blocks' pin order forces one crossing of the phase lines.** S_in has
+its ports on one edge in the order p1, a, vss, vin, vdd, and flip_hold has
+p1r and p1e above vcm and a, and p2 below a. With a straight from S_in to
+flip_hold and x straight on to the OTA, S_in, a, flip_hold, x and the OTA
+divide the macro into a part that holds the logic edge and a part that
+holds the analog edge. p1 and p2 stay on the logic side. p1e and p1r must
+reach the analog side, and there they meet vin and vcm, which leave for
+the analog edge. They cross on m4 over vin's and vcm's m2 risers, with a
+grounded m3 plate between them over the whole crossing. The plan's rule
+that vin runs to the edge without crossing a phase line is therefore met
+only with that shield in place. The macro's extraction gives 0.014 and
+0.012 fF from p1e and p1r to vin, and 0.090 and 0.012 fF to vcm, most of
+the latter inside flip_hold.
+
+**Coupling onto a after S_x opens does not reach the held value.** Once S_x
+is open, x floats and its charge is fixed, so any step on a moves x with it
+and leaves the charge that the hold transfers unchanged. Only coupling onto
+x counts. A scratch copy of the macro's extraction with 1 fF added from a
+phase to x moved the held value at 0.8 V by +0.85 mV for p1 or p1e and by
+-0.86 mV for p2 (macro bench, tt). The top-level routing adds 0.004 fF from
+p1r to x and nothing measurable from any other switched net.
+
+**The ground plate over Cs adds 84 fF to x.** The grounded m5 plate that
+keeps chip routing off x and Cs lies about 1.3 um over Cs's m4 top plates.
+The macro's extraction gives x 84 fF more than flip_hold's and ota_core's
+own extractions together, nearly all of it to vss under the plate. This
+lowers beta by about 3%, which scales the trim step and the finite-gain
+term by as much. benches/wires.inc carries it into the model's block runs,
+so the model and the whole circuit see the same x.
+
+**A 0.28 um via area gave no cut.** The first macro left the OTA's supply
+unconnected: an array of via3 drawn 0.28 um tall, the height of the m2
+line, produces no cut in Magic's GDS, since via3 needs 0.32 um with its
+border, and LVS reported an n-well of 50 devices apart from vdd. The m3 bar
+under the array is now 0.8 um tall.
+
+**A ground via beside x touched the OTA's output column.** The m2 ground
+lines beside x were tied up to the m3 plate by via2 at both ends, and the
+east via's m3 pad reached 0.2 um into the OTA's vout column, which shorted
+vout to vss in LVS. The east vias now sit under the plate, 0.5 um clear of
+the column. The lower ground line has no via2 at all, because the MIM
+spacing rule keeps m3 1.34 um from Cs's edge.
+
+**ibias could not be reached at its label.** The bias block's ibias comb
+is 0.23 um tall at its label, and a via there bridged it to a source
+finger of the mirror (LVS: ibias shorted to vss). ibias now leaves on m2
+from the comb's own via pad and rises on m5 beyond the block's east edge.
+
+**How signoff simulates the macro and its blocks.** signoff/decant-hold.toml
+lists decant_hold_analog and the five blocks, each with its layout. A
+bench that instances decant_hold gets the macro's own flat extraction, in
+which the blocks' devices appear once, with their inner nets named after
+the instance (xhold_xflip_gate, xcore_tail), and every capacitor of the
+top-level routing beside them. A bench that instances a block directly
+gets that block's own extraction, with benches/wires.inc for the routing.
+``signoff extract signoff/decant_hold_analog.toml`` on commit 142ecc2
+gives 512 devices: 434 of the blocks' own extractions (ota_core 256, bias
+92, latch 37, flip_hold 29 with S_f, S_in 20) and 78 of the thirteen kit
+buffers, and 791 capacitors, against 644 in the five blocks alone. The
+benches that probe a block's inner net (startup reads S_in's boot
+capacitor) name it in the flat form (xanalog.xin_top).

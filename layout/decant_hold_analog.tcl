@@ -509,6 +509,37 @@ rect m3 [lindex [at_b 86.5 0] 0] [lindex $vss_strap 0] [lindex [at_b 87.5 0] 0] 
 cut via3 [lindex [at_b 86.6 0] 0] [expr {$y_vss - 0.4}] [lindex [at_b 87.4 0] 0] [expr {$y_vss + 0.4}]
 
 # ----------------------------------------------------------------------
+# Corners of the abstract
+# ----------------------------------------------------------------------
+
+# Magic's abstract obstructs each layer over the extent of that layer's
+# own shapes, so every routing layer gets a supply piece at two opposite
+# corners: vss on the ring and vdd on the strap at the bottom left, vdd on
+# the top strap at the top right. The chip then routes over no part of
+# the macro.
+rect li 0.3 0.3 1.3 6.75
+rect m1 0.3 0.3 1.3 6.75
+box values [grid 0.4]um [grid 0.4]um [grid 0.8]um [grid 6.6]um
+paint mcon
+via1_column 0.6 3.5
+via2 0.6 3.5
+rect m2 0.3 0.3 0.9 6.75
+rect m3 0.3 0.3 0.9 6.75
+rect m4 0.3 0.3 1.9 [lindex $vdd_strap 1]
+via4 1.1 9.5
+rect m5 0.3 0.3 1.9 10.7
+
+set cx [expr {$right - 1.1}]
+set cy [expr {$top - 0.8}]
+stack $cx $cy m1 m5
+box values [grid [expr {$cx - 0.3}]]um [grid [expr {$cy - 0.3}]]um [grid [expr {$cx + 0.3}]]um [grid [expr {$cy + 0.3}]]um
+paint mcon
+foreach layer {li m1 m2 m3} {
+    rect $layer [expr {$cx - 0.5}] [expr {$cy - 0.5}] [expr {$right - 0.3}] $top
+}
+rect m5 [expr {$right - 1.9}] [expr {$top - 2.6}] [expr {$right - 0.3}] $top
+
+# ----------------------------------------------------------------------
 # Ports and probed nets
 # ----------------------------------------------------------------------
 
