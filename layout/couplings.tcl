@@ -17,52 +17,11 @@ set label  [lindex $argv 2]
 # Netlists
 # ----------------------------------------------------------------------
 
-# Capacitors of one extracted netlist as a dict net -> other net -> farad
-proc capacitances {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set caps [dict create]
-    set count 0
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> one two value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "$path: capacitor value '$value' is not a number"
-        }
-        foreach {from to} [list $one $two $two $one] {
-            dict set caps $from $to [expr {[dict_get $caps $from $to] + $value}]
-        }
-        incr count
-    }
-    if {$count == 0} {
-        error "$path holds no capacitor"
-    }
-    return $caps
-}
+source [file join [file dirname [info script]] .. meas capacitance.tcl]
 
-proc dict_get {caps from to} {
-    if {[dict exists $caps $from $to]} {
-        return [dict get $caps $from $to]
-    }
-    return 0.0
-}
-
-proc total {caps net} {
-    if {![dict exists $caps $net]} {
-        error "no capacitance on net $net"
-    }
-    set sum 0.0
-    dict for {other value} [dict get $caps $net] {
-        set sum [expr {$sum + $value}]
-    }
-    return $sum
-}
-
-set macro [capacitances [file join $folder decant_hold_analog.spice]]
+set macro [capacitance::file [file join $folder decant_hold_analog.spice]]
 foreach block {flip_hold ota_core bias boot_switch latch} {
-    set blocks($block) [capacitances [file join $folder $block.spice]]
+    set blocks($block) [capacitance::file [file join $folder $block.spice]]
 }
 
 # ----------------------------------------------------------------------
@@ -94,7 +53,7 @@ foreach block [array names blocks] {
         dict for {to value} $others {
             set a [macro_name $block $from]
             set b [macro_name $block $to]
-            dict set own $a $b [expr {[dict_get $own $a $b] + $value}]
+            dict set own $a $b [expr {[capacitance::between $own $a $b] + $value}]
         }
     }
 }
@@ -110,8 +69,8 @@ foreach net {x a} {
         if {$other eq "vss" || $other eq $net} {
             continue
         }
-        set whole [expr {[dict_get $macro $net $other] * 1e15}]
-        set parts [expr {[dict_get $own $net $other] * 1e15}]
+        set whole [expr {[capacitance::between $macro $net $other] * 1e15}]
+        set parts [expr {[capacitance::between $own $net $other] * 1e15}]
         lappend rows [list $other $whole $parts [expr {$whole - $parts}]]
     }
     foreach row [lsort -real -decreasing -index 1 $rows] {
@@ -138,10 +97,10 @@ set nets {
 set lines {}
 puts "routing capacitance, fF: macro total, blocks' own, routing"
 foreach {net joined} $nets {
-    set whole [total $macro $net]
+    set whole [capacitance::total $macro $net]
     set parts 0.0
     foreach {block port} $joined {
-        set parts [expr {$parts + [total $blocks($block) $port]}]
+        set parts [expr {$parts + [capacitance::total $blocks($block) $port]}]
     }
     set wire [expr {($whole - $parts) * 1e15}]
     if {$wire < 0} {

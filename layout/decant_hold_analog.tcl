@@ -526,7 +526,7 @@ via2 0.6 3.5
 rect m2 0.3 0.3 0.9 6.75
 rect m3 0.3 0.3 0.9 6.75
 rect m4 0.3 0.3 1.9 [lindex $vdd_strap 1]
-via4 1.1 9.5
+via4 1.1 4.0
 rect m5 0.3 0.3 1.9 10.7
 
 set cx [expr {$right - 1.1}]

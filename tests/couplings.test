@@ -80,5 +80,23 @@ test couplings-2.4 {a macro net smaller than its blocks fails} -body {
     run_couplings [altered_cases decant_hold_analog.spice "vbp vss 3e-15" "vbp vss 1e-15"]
 } -returnCodes error -match glob -result {*net vbp has less capacitance*}
 
+test couplings-3.1 {the largest switched coupling skips exempt nets} -body {
+    source [file join [file dirname $tests_dir] meas capacitance.tcl]
+    set caps [capacitance::parse "C0 x g1e 3e-16\nC1 x g2 1e-16\nC2 x g1 2e-16\nC3 x vss 1e-14" case]
+    lassign [capacitance::largest $caps x {g1 g1e g2} {g1e}] net value
+    list $net [format %.3f [expr {$value * 1e15}]]
+} -result {g1 0.200}
+
+test couplings-3.2 {the same couplings in another order} -body {
+    set caps [capacitance::parse "C2 x g1 2e-16\nC1 x g2 1e-16\nC0 x g1e 3e-16\nC3 x vss 1e-14" case]
+    lindex [capacitance::largest $caps x {g1 g1e g2} {g1e}] 0
+} -result g1
+
+test couplings-3.3 {only one subcircuit is read} -body {
+    set text ".subckt other a\nC0 x g2 5e-15\n.ends other\n.subckt macro x\nC0 x g2 1e-16\n.ends macro"
+    set caps [capacitance::parse $text case macro]
+    expr {[capacitance::between $caps x g2] * 1e15}
+} -match within -result {0.1 1e-9}
+
 tidy
 cleanupTests
