@@ -515,3 +515,104 @@ and the blocks were drawn. The sign-off run named in this section is
        below 1 uV at tt and 4 uV at ss_cold.
      - Switching hold with four periods at each level, schematic, scratch
        decks not kept.
+
+8 Review of the analog macro
+----------------------------
+
+Section 7 of the plan was reviewed before the macro was drawn. Its
+findings 13 and 15 concern the macro, and 11, 12 and 14 the power-down
+mode, which is not built yet. A reviewer with no part in the drawing then
+had the specification, the plan, the macro's layout picture, its extracted
+couplings and its strap widths, and reported four faults (findings R1 to
+R4), working by reading, ngspice runs of the macro bench on scratch copies
+of the extraction, a Magic extraction with chip wires added and a resistor
+model of the straps. The planted fault of the top level is listed last.
+The sign-off run named here is ``signoff run
+signoff/decant_hold_analog.toml`` on commit e5978b5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - With the shielded x of the macro at 10 to 15 fF and none in the
+       model's block runs, model_check would read about 0.29 to 0.34 mV
+       against 0.3 mV (8 uV a fF at the ends of the trim range).
+     - medium
+     - benches/wires.inc holds each inter-block net's routing capacitance
+       from the macro's extraction, written by ``make wires``
+       (layout/couplings.tcl). x carries 84 fF, nearly all of it from the
+       m5 plate over Cs.
+     - Row model_agreement on the macro's extraction (README, section 2.7);
+       the wires.inc values and their run are in runs/couplings.txt.
+   * - 15
+     - A chip net on m5 over Cs or x couples 1.5 to 2 fF onto x and moves
+       the held value by up to 1.8 mV at random.
+     - medium
+     - A grounded m5 plate covers S_in, flip_hold and the x route, x is
+       shielded beside, under and above, and the abstract obstructs every
+       routing layer over the whole macro.
+     - Rows abstract_open (0.693% open at most, on met5, all of it pin
+       access) and abstract_missing_pins (0) of the macro, with the lef
+       check; the fault m5_corner_missing is caught by abstract_open.
+   * - R1
+     - The plan's bound of 0.1 fF from a switched net onto x was printed
+       but held by no row. The held-error row alone passes 0.8 fF from p2
+       (-1.468 mV at ff_cold) and 1.9 fF from p1 (+1.399 mV), and the
+       printed list of switched nets left out both boot switches' inner
+       nodes.
+     - medium
+     - Row x_switched_coupling holds the largest coupling onto x from any
+       switched net, the boot switches' inner nodes included, at 0.1 fF.
+       S_x's gate and its dummy's are left out, because their charge is
+       the pedestal, which the pedestal row holds (the reviewer's run: the
+       two together move the held value by 6 uV).
+     - Row x_switched_coupling: 0.0697 fF from p1r, inside flip_hold
+       (sign-off run). The fault p2_over_hold_capacitor is caught by it
+       as well as by macro_held_error.
+   * - R2
+     - Magic's abstract obstructs each layer only over that layer's own
+       shapes. On commit 142ecc2 met5 was 26% open and met1 to met4 6 to
+       7%, and a chip wire on met5 beside the vcm trunk moved the held
+       value by -0.69 mV. The lef check passed.
+     - medium
+     - Supply pieces on every routing layer at two opposite corners
+       (commit 23ad4ce), and a bench that measures the open share of each
+       layer from the abstract.
+     - Row abstract_open; the fault m5_corner_missing, which leaves out
+       the bottom-left m5 piece, is caught by it at 11.8% open (sign-off
+       run).
+   * - R3
+     - On commit d78ff30 the west vdd pin had shrunk to 0.2 by 0.2 um,
+       narrower than met4's minimum width, because its label overlapped
+       the new via4 area.
+     - low
+     - The via4 moved off the label; the pin is the strap's end, 1.94 by
+       2 um.
+     - Row abstract_narrow_pins (0, sign-off run).
+   * - R4
+     - The drop under 1 mV at the OTA and the bias holds only when every
+       vdd and vss pin is tied. With vdd at the bottom pins only, the
+       reviewer's strap model gives 2.4 mV at the OTA at ff_cold. Adding
+       those drops as series resistors moved the held value by 2.3 uV at
+       most, and Magic's full RC extraction with the supplies at the
+       straps' east ends moved it by 0.02 to 0.03 mV at tt.
+     - low
+     - The pin table states that every vdd and vss pin must be connected,
+       with the drops of both hookups.
+     - The reviewer's strap model and RC-extracted macro bench (scratch
+       runs, not kept); README, section 3.
+   * - F1
+     - A phase line laid over the hold capacitor without the plate: p2
+       carried on from flip_hold's port through a slot in the m5 plate
+       and across Cs. Layout and LVS stay clean.
+     - planted
+     - Kept as the planted fault p2_over_hold_capacitor
+       (tests/faults/p2_over_hold_capacitor.patch).
+     - Caught by macro_held_error, -5.5 to -8.6 mV over the corners, and
+       by x_switched_coupling, 7.51 fF (sign-off run).
