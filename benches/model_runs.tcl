@@ -13,12 +13,17 @@ namespace eval model {
 # ----------------------------------------------------------------------
 
 # Static hold over the codes and output levels, the hold block switching
-# at code 32 and the latch alone, each at the sample's corner and seed
+# at codes 32, 0 and 63 and the latch alone, each at the sample's corner
+# and seed
 proc model::block_logs {dir} {
     set header [command::header]
     set decks [dict create]
     foreach name {model_dc model_step model_latch} {
         dict set decks $name [command::deck benches/$name.sp $header]
+    }
+    foreach code {0 63} {
+        dict set decks model_step_$code [command::deck benches/model_step.sp $header {} \
+            [list "alter vcode dc = $code"]]
     }
     return [command::run $dir $decks]
 }
@@ -48,10 +53,24 @@ proc model::labelled {log label} {
 # Parameters
 # ----------------------------------------------------------------------
 
-# Parameter lines of the model from the three block logs:
+# Held span in mV between codes 0 and 63 of the switching hold. The mean
+# of the 0.4 and 1.2 V holds is taken, because at the ends of the code
+# range the 0.8 V hold of the first periods still settles from the start.
+proc model::held_span {logs} {
+    set span 0.0
+    foreach name {low_error_mv high_error_mv} {
+        set span [expr {$span + ([command::figure [dict get $logs model_step_63] $name]
+                                 - [command::figure [dict get $logs model_step_0] $name]) / 2.0}]
+    }
+    return $span
+}
+
+# Parameter lines of the model from the block logs:
 #   offset     x - VCM at code 32, half off, vout at VCM (dc)
 #   trim_K     offset less the error at code K (dc)
 #   half       error change when the half cell turns on, at code 32 (dc)
+#   beta       share of vout on x in the ac run, for the loop bandwidth
+#   held_beta  error span from code 0 to 63 (dc) over the held span
 #   open_gain  0.8 V of output over the change of x - VCM from 0.4 to 1.2 V (dc)
 #   gain       the same from the held errors of the switching hold, which
 #              include the bias's memory of earlier samples
@@ -68,6 +87,17 @@ proc model::lines {logs} {
         error "model_dc: the error does not fall with the output level ($low, $high mV)"
     }
 
+    # The held value carries the trim about 1% higher than the ac share
+    # gives. Between S_r and S_x opening, vout and the first stage drift by
+    # amounts that follow the residual, and x keeps the charge they couple
+    # onto it (mostly through flip_hold's x to vout coupling), so held_beta
+    # is read from the switching hold at both ends of the code range.
+    set span [held_span $logs]
+    if {$span <= 0} {
+        error "model_step: the held error does not rise from code 0 to 63 ($span mV)"
+    }
+    set held_beta [expr {([lindex $errors 63] - [lindex $errors 0]) / $span}]
+
     set step       [dict get $logs model_step]
     set held_mid   [command::figure $step mid_error_mv]
     set held_slope [expr {([command::figure $step low_error_mv]
@@ -76,7 +106,7 @@ proc model::lines {logs} {
         set held_slope 1e-9
     }
     set gain [expr {1.0 / ($beta * $held_slope)}]
-    set pedestal [expr {$held_mid - $offset / $beta + 250.0 / ($gain * $beta)}]
+    set pedestal [expr {$held_mid - $offset / $held_beta + 250.0 / ($gain * $beta)}]
     set latch [dict get $logs model_latch]
 
     set lines [list \
@@ -87,6 +117,7 @@ proc model::lines {logs} {
         [list open_gain   [expr {800.0 / ($low - $high)}]] \
         [list gbw_mhz     [command::figure $dc gbw_mhz]] \
         [list beta        $beta] \
+        [list held_beta   $held_beta] \
         [list pedestal_mv $pedestal] \
         [list latch_mv    [command::figure $latch latch_mv]] \
         [list latch_sense [command::figure $latch latch_sense]]]

@@ -94,20 +94,42 @@ set nets {
     vcm  {flip_hold vcm ota_core inp bias vcm latch inp}
 }
 
+# The routing's couplings among the hold path's nets stay couplings, since
+# x's coupling to vout and a's to vout carry the held value's slope; the
+# rest of each net's routing goes to ground.
+set coupled {a x vout}
+set couplings {}
+foreach {one two} {a x a vout x vout} {
+    set value [expr {[capacitance::between $macro $one $two] - [capacitance::between $own $one $two]}]
+    if {$value * 1e15 >= 0.01} {
+        lappend couplings $one $two $value
+    }
+}
+
 set lines {}
-puts "routing capacitance, fF: macro total, blocks' own, routing"
+puts "routing capacitance, fF: macro total, blocks' own, routing, of it to other hold-path nets"
 foreach {net joined} $nets {
     set whole [capacitance::total $macro $net]
     set parts 0.0
     foreach {block port} $joined {
         set parts [expr {$parts + [capacitance::total $blocks($block) $port]}]
     }
+    set shared 0.0
+    foreach {one two value} $couplings {
+        if {$net eq $one || $net eq $two} {
+            set shared [expr {$shared + $value}]
+        }
+    }
     set wire [expr {($whole - $parts) * 1e15}]
-    if {$wire < 0} {
+    set ground [expr {$wire - $shared * 1e15}]
+    if {$ground < 0} {
         error "net $net has less capacitance in the macro than in its blocks"
     }
-    puts [format "  %-6s %9.2f %9.2f %9.2f" $net [expr {$whole * 1e15}] [expr {$parts * 1e15}] $wire]
-    lappend lines [format "%-7s %-7s %-6s %.2ff" CW[string toupper $net] $net 0 $wire]
+    puts [format "  %-6s %9.2f %9.2f %9.2f %9.3f" $net [expr {$whole * 1e15}] [expr {$parts * 1e15}] $wire [expr {$shared * 1e15}]]
+    lappend lines [format "%-7s %-7s %-6s %.2ff" CW[string toupper $net] $net 0 $ground]
+}
+foreach {one two value} $couplings {
+    lappend lines [format "%-7s %-7s %-6s %.3ff" CW[string toupper $one$two] $one $two [expr {$value * 1e15}]]
 }
 
 # ----------------------------------------------------------------------

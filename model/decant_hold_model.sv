@@ -28,7 +28,8 @@ module decant_hold_model (
     real gain        = 3162.0;  // gain A as the held value sees it
     real open_gain   = 3162.0;  // dc open-loop gain, for the search
     real gbw         = 15.0e6;  // Hz
-    real beta        = 0.87;    // Cs/(Cs + Cx)
+    real beta        = 0.87;    // Cs/(Cs + Cx), for the loop bandwidth
+    real held_beta   = 0.87;    // x - VCM over the held error it gives
     real pedestal    = 0.0;     // S_x step referred to vout (V)
     real latch       = 0.0;     // vout - VCM at which the latch changes (V)
     real latch_sense = 1.0;     // +1 when cmp = 1 means vout below the threshold
@@ -68,6 +69,8 @@ module decant_hold_model (
                 gbw = value * 1e6;
             else if (name == "beta")
                 beta = value;
+            else if (name == "held_beta")
+                held_beta = value;
             else if (name == "pedestal_mv")
                 pedestal = value * 1e-3;
             else if (name == "latch_mv")
@@ -90,9 +93,9 @@ module decant_hold_model (
         return offset - trim[code] - (half ? half_step : 0.0);
     endfunction
 
-    // vout = vin + (Vos - Vtrim)/beta + Vped - (vin - VCM)/(A beta)
+    // vout = vin + (Vos - Vtrim)/held_beta + Vped - (vin - VCM)/(A beta)
     function automatic real held(input real sample);
-        return sample + residual() / beta + pedestal - (sample - vcm) / (gain * beta);
+        return sample + residual() / held_beta + pedestal - (sample - vcm) / (gain * beta);
     endfunction
 
     // Closed-loop time constant of the hold, and the open-loop pole
