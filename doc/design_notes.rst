@@ -433,6 +433,47 @@ deck still took 47 s of CPU on the loaded machine, and 19 s with KLU as the
 matrix solver, with the same figures to the last digit. The switching hold
 took 25 s, and 20 s with KLU.
 
+**The model read 1.2% low at the ends of the trim range.** The held value
+takes the trim residual about 0.9% more strongly than beta, the ac share of
+vout on x, says. Between S_r opening and S_x opening, vout and the first
+stage drift open loop by amounts that follow the residual: at code 0 vout
+is 204 mV below VCM when S_x opens, at code 63 265 mV above (whole circuit,
+tt, 0e94eae). x keeps the charge that this couples onto it, about two
+thirds through flip_hold's own 0.834 fF from x to vout and the rest through
+the input pair. That coupling alone accounts for 0.57%, the step from 0.6%
+with ota_core alone drawn to 1.2% with every block drawn. The trim step
+itself is 0.19% larger in the switching hold than in the dc sweep. Ruled
+out with runs: the block runs' x against the whole circuit's (x span over
+held span 0.9469 against 0.9471), extra capacitance from x to ground (30 fF
+moves the ac and the held 1/beta alike), and the ac run's frequency. The
+model now takes the trim through held_beta, the dc error span from code 0
+to 63 over the held span of the switching hold at those codes, and keeps
+beta for the loop bandwidth. The block runs also run at trtol 1, as the
+whole-circuit benches do because of their XSPICE logic; the default of 7
+moved the held value by 0.1 mV at ff_cold. model_check at tt went from
+0.2114 to 0.0454 mV on commit 0e94eae, and from 0.2847 to 0.1094 mV with
+the macro drawn (scratch runs of the command bench on copies of each
+tree). Carrying the routing's couplings from x and a to vout as couplings
+in benches/wires.inc, rather than to ground, took the latter to 0.0704 mV.
+
+**The trim rounds below the held value's zero.** The search decides on vout
+with x held at VCM and vout near VCM, so it sees neither the pedestal nor
+the held value's dependence on the level, while the hold at 0.8 V sees
+both. Whole-circuit runs that hold codes c - 1, c and c + 1 and repeat the
+search's own trials at each seed (a scratch stand-in for trim_sar in each
+convert deck, nominal run and seeds 1 to 4) put the search's threshold
+0.42 LSB below the held value's zero at ff_cold (0.38 to 0.46) and 0.31 LSB
+below at tt (0.27 to 0.36), negative in all 20 runs, with the macro drawn.
+In all 40 trials the latch's decision matched the sign of vout - VCM. At
+0.8 V the level term, mostly the x to vout coupling, gives -0.12 to
+-0.15 mV and the pedestal and the rest -0.02 to -0.11 mV. make corners
+SEEDS=20 on the macro shows the same skew: held errors at 0.8 V of -0.43
+to +0.09 mV at tt and -0.56 to +0.01 mV at ff_cold. A half cell of about
+0.85 LSB (one unit in series with six in parallel) instead of 0.5 would
+centre it at every corner; the estimate is from these runs, not simulated.
+Every held error stays within the stretch row's 0.75 mV, and the change is
+listed in signoff/pending.
+
 8 Analog macro
 --------------
 
