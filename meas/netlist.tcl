@@ -89,7 +89,7 @@ proc netlist::subckts {text} {
 # ----------------------------------------------------------------------
 
 # Paths below top (for example xota.xm1) of every instance of master whose
-# gate, its second node, is on the port of top. Parallel fingers all count.
+# gate, its second node, is on a port or an inner net of top. Parallel fingers all count.
 proc netlist::gate_devices {text top port master} {
     set subckts [subckts $text]
     set top    [string tolower $top]
@@ -99,7 +99,15 @@ proc netlist::gate_devices {text top port master} {
         error "no subcircuit $top in the netlist"
     }
     if {$port ni [dict get $subckts $top ports]} {
-        error "subcircuit $top has no port $port"
+        set inner 0
+        foreach instance [dict get $subckts $top instances] {
+            if {$port in [lindex $instance 1]} {
+                set inner 1
+            }
+        }
+        if {!$inner} {
+            error "subcircuit $top has no port or net $port"
+        }
     }
     set found {}
     walk $subckts $top {} [dict create $port $port] $master found

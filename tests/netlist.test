@@ -41,6 +41,15 @@ test netlist-1.4 {ports are followed through the hierarchy} -body {
     netlist::gate_devices $hierarchy ota_core inn sky130_fd_pr__pfet_01v8_lvt
 } -result {xleft.xm1}
 
+test netlist-1.9 {an inner net of the top is followed down, as x of the macro} -body {
+    netlist::gate_devices "$hierarchy\n.subckt macro vdd vss vcm vout\nXcore vdd vss vcm x vout ota_core\n.ends macro" \
+        macro x sky130_fd_pr__pfet_01v8_lvt
+} -result {xcore.xleft.xm1}
+
+test netlist-1.10 {a net that is neither port nor inner net fails} -body {
+    netlist::gate_devices $hierarchy ota_core nowhere sky130_fd_pr__pfet_01v8_lvt
+} -returnCodes error -result {subcircuit ota_core has no port or net nowhere}
+
 test netlist-1.5 {a subcircuit with no .ends fails} -body {
     netlist::gate_devices [regsub {\.ends ota_core} [case_text pair_fingers.sp] {}] \
         ota_core inn sky130_fd_pr__pfet_01v8_lvt
