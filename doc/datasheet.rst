@@ -23,8 +23,10 @@ StrongARM latch and the logic block trim_sar. The trim step is taken from a
 replica of the input pair, so it follows the pair's gm over temperature and
 is a fixed fraction of VCM. The OTA and its trim DAC form ota_core. Every
 analog block is drawn, with its matched devices in common centroid or
-mirror symmetry with dummies, and the figures of this datasheet are
-simulated on their extracted netlists unless a run says otherwise.
+mirror symmetry with dummies, and the five blocks and the kit buffers that
+drive them form one drawn macro, decant_hold_analog, beside which trim_sar
+is placed as its own block. The figures of this datasheet are simulated on
+the macro's flat extraction unless a run says otherwise.
 
 The block diagram shows the signal path and the calibration loop.
 
@@ -102,6 +104,81 @@ calibrates (section 5). Logic levels are those of vdd.
 
 rst_n must stay low across at least one rising clk edge and must be released
 clear of a rising edge to meet the recovery time of trim_sar's registers.
+
+The analog macro decant_hold_analog is the cell that the chip places, with
+trim_sar beside it as its own routed block. Its pins are labelled on metal
+at the macro's edge and listed in the following table, as its abstract
+(build/lef/decant_hold_analog.lef) gives them. Every vdd and every vss pin
+must be connected: the supply drop at the OTA and the bias stays under
+1 mV only then (section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 8 12 52
+
+   * - Pin
+     - Edge
+     - Layer
+     - Direction
+     - Driven by or drives, and what it needs
+   * - vin
+     - top
+     - m2
+     - input
+     - The divided output or battery voltage through 1 kohm or less; Cs
+       takes 2 pF of charge each sample
+   * - vcm
+     - top
+     - m5
+     - input
+     - 0.55 V reference, 100 ohm or less with 10 pF to vss
+   * - ibias
+     - top
+     - m5
+     - input
+     - 10 uA from a current source to vdd; the pin sits at an NMOS diode's
+       gate voltage
+   * - vout
+     - top
+     - m3
+     - output
+     - The SAR's 2 pF sampling capacitor, sampled 440 ns into each period
+   * - l5 to l0, lhalf
+     - bottom
+     - m2
+     - input
+     - trim_sar's code and half cell, static after done
+   * - lp1, lp1e, lp1r, lp2
+     - bottom
+     - m2
+     - input
+     - trim_sar's gated phases, non-overlapping, with the timing of
+       section 3 and edges of about 0.2 ns
+   * - lstrobe, ldone
+     - bottom
+     - m2
+     - input
+     - trim_sar's latch strobe and done
+   * - cmp
+     - bottom
+     - m3
+     - output
+     - The latch's decision to trim_sar, held through the next precharge
+   * - done
+     - bottom
+     - m2
+     - output
+     - done, buffered by a kit cell
+   * - vdd
+     - top (two), west, east
+     - m4
+     - supply
+     - 1.62 to 1.98 V, every pin connected
+   * - vss
+     - west, east
+     - m4
+     - ground
+     - One ground, which the substrate ties to; both pins connected
 
 3 Operating conditions
 ----------------------
@@ -197,9 +274,11 @@ take the held value from 200 ns after p2 rises until p2 falls.
 ---------
 
 Every figure comes from one of the runs in the following table. In runs A
-and C all five analog blocks are simulated as their extracted netlists, with
-the routing between them as estimated wire loads. In runs A and G trim_sar is
-co-simulated from its synthesised netlist, and in run C from its RTL.
+and G every bench that instances the whole circuit simulates the analog
+macro's flat extraction, the routing between the blocks included, with
+trim_sar co-simulated from its synthesised netlist; in run C the five
+blocks are extracted on their own, with the routing between them as
+estimated loads, and trim_sar runs as its RTL.
 
 .. list-table::
    :header-rows: 1
@@ -210,21 +289,21 @@ co-simulated from its synthesised netlist, and in run C from its RTL.
      - Commit
      - View
    * - A
-     - ``signoff run signoff/decant-hold.toml`` (sign-off, ``make check``)
-     - 3bbcb2f
-     - every block extracted; the model from block runs of the extracted blocks; logic RTL and the routed trim_sar
+     - ``bash .ci/run`` on a clean clone (``make check``, ``signoff run`` on every configuration)
+     - 464f98f
+     - the macro extracted; the model from block runs of the extracted blocks with the macro's routing loads; logic RTL and the routed trim_sar
    * - B
-     - ``signoff run signoff/decant-hold-core.toml`` (sign-off, ``make check``)
-     - 3bbcb2f
+     - ``signoff run signoff/decant-hold-core.toml`` in run A
+     - 464f98f
      - ota_core extracted, bias schematic as fixture
    * - C
      - ``make cal-sweep``
      - 21596c8
-     - every block extracted
+     - every block extracted, estimated routing
    * - G
-     - ``make corners SEEDS=20``, with convert at ss_hot, ss_cold and ff_cold run by corner
-     - ab974ed
-     - ota_core extracted, other blocks schematics with estimated wire loads, S_x at 1/0.15 um
+     - ``make corners SEEDS=20``
+     - 142ecc2
+     - the macro extracted
 
 The worst corner and sample of each row are picked from the run's
 spec/values.csv by meas/corner.tcl (for example ``tclsh meas/corner.tcl
@@ -249,17 +328,17 @@ at each corner are given in the following table.
    * - Largest held error at 0.4, 0.8 and 1.2 V after trim (mV)
      - 1.5
      - A
-     - 0.273
-     - 0.279
+     - 0.240
      - 0.298
-     - 0.210
+     - 0.312
+     - 0.248
    * - Held error at 0.8 V after trim (mV)
      - ±1.5
      - A
+     - 0.031
      - 0.081
-     - 0.082
-     - 0.132
-     - 0.016
+     - 0.130
+     - -0.033
    * - Trim DAC DNL, largest of 20 seeds (LSB)
      - 0.5
      - B
@@ -270,24 +349,24 @@ at each corner are given in the following table.
    * - SFDR, 0.8 Vpp at 171.875 kHz, no trim (dB)
      - ≥ 60
      - A
-     - 97.3
-     - 91.7
-     - 89.8
-     - 99.3
+     - 96.0
+     - 90.4
+     - 87.3
+     - 97.1
    * - SFDR, 0.8 Vpp at 953.125 kHz, sampling path, no trim (dB)
      - ≥ 60
      - A
-     - 89.4
-     - 80.6
-     - 79.7
-     - 86.8
+     - 89.5
+     - 79.8
+     - 78.8
+     - 97.4
    * - Settling error 200 ns after the hold edge (mV)
      - 1.0
      - A
-     - 0.130
-     - 0.297
-     - 0.118
-     - 0.106
+     - 0.136
+     - 0.298
+     - 0.115
+     - 0.111
    * - Calibration time from reset release (us)
      - 60
      - A
@@ -298,7 +377,7 @@ at each corner are given in the following table.
    * - Supply current at 2 MS/s (uA)
      - 600
      - A
-     - 261.7
+     - 261.8
      -
      -
      -
@@ -312,17 +391,17 @@ at each corner are given in the following table.
    * - OTA gain-bandwidth with the hold load (MHz)
      - ≥ 10
      - A
-     - 16.2
-     - 12.5
-     - 18.0
-     - 20.9
+     - 16.0
+     - 12.4
+     - 17.9
+     - 20.6
    * - Hold-loop phase margin (deg)
      - ≥ 60
      - A
      - 75.0
      - 76.2
-     - 84.0
-     - 73.0
+     - 83.8
+     - 73.2
    * - Start-up after the 10 us supply ramp (us)
      - 5
      - A
@@ -348,21 +427,21 @@ following table. The model's rows cover 20 seeds at each corner.
    * - Held error at 0.8 V after trim, model (mV)
      - ±1.5
      - A
-     - -0.364 to +0.170
-     - -0.341 to +0.212
-     - -0.272 to +0.238
-     - -0.336 to +0.232
+     - -0.408 to +0.121
+     - -0.361 to +0.216
+     - -0.329 to +0.184
+     - -0.474 to +0.105
    * - Untrimmed held error at 0.8 V, model (mV)
      -
      - A
-     - -6.63 to +3.75
-     - -6.62 to +3.58
-     - -6.60 to +3.79
-     - -6.67 to +3.97
+     - -6.91 to +3.85
+     - -6.82 to +3.70
+     - -6.84 to +3.88
+     - -7.03 to +4.03
    * - Largest model against transistor difference (mV)
      - 0.3
      - A
-     - 0.211
+     - 0.070
      -
      -
      -
@@ -396,20 +475,19 @@ following table. The model's rows cover 20 seeds at each corner.
      -
 
 Over 20 mismatch seeds at each corner the whole circuit holds 0.8 V within
--0.213 to +0.214 mV at tt, -0.276 to +0.199 mV at ss_hot, -0.211 to
-+0.203 mV at ss_cold and -0.224 to +0.284 mV at ff_cold after trim, and its
-largest error over 0.4, 0.8 and 1.2 V is 0.299 mV (run G). The untrimmed
-held error spans -4.49 to +4.96 mV and the codes 21 to 40. Run G predates
-the wider S_x and the drawn blocks and has not been repeated on them. Run A
-holds the whole circuit at each corner with nominal devices, and the model
-over 20 seeds a corner.
+-0.428 to +0.093 mV at tt, -0.368 to +0.150 mV at ss_hot, -0.362 to
++0.178 mV at ss_cold and -0.558 to +0.012 mV at ff_cold after trim, and its
+largest error over 0.4, 0.8 and 1.2 V is 0.769 mV (run G). The untrimmed
+held error spans -5.64 to +6.96 mV and the codes 17 to 40. The held errors
+sit below zero because the search rounds 0.31 to 0.42 LSB below the held
+value's zero at 0.8 V (section 8).
 
 The model's difference is taken over codes 0, 1, 2, 4, 8, 16, 32, 63 and
 the search's code 33, each at 0.4, 0.8 and 1.2 V, against the whole circuit
 holding the same code.
 
 Trim DNL and supply current are specified at tt only. Every one of the 20
-seeds is monotonic, and the largest INL is 0.136 LSB (run B). With bias
+seeds is monotonic (run B). With bias
 drawn as well, run A gives a largest DNL of 0.221 LSB and INL of
 0.130 LSB. The SFDR and supply
 current benches hold rst_n low, so the code stays at mid-scale. A start-up
@@ -445,7 +523,7 @@ over the seeds.
 
 The figure below shows vout and its error against the end of the hold around
 the two hold edges of the settle bench at tt, from run A. Its error at
-200 ns is 0.130 mV.
+200 ns is 0.136 mV.
 
 .. figure:: settling.png
 
@@ -500,7 +578,9 @@ reset release to done.
 
 The search was checked with offsets of -9, -5.7, 5.7 and 9 mV planted on the
 OTA input pair at tt. The largest held error at 0.4, 0.8 and 1.2 V is
-0.410 mV (run A).
+0.468 mV (``signoff sim signoff/decant-hold.toml planted --corner tt`` on
+commit 2931be0; the row did not run in run A, whose netlist lookup of the
+input pair failed on the macro).
 
 The trim step is a fixed fraction of VCM and not of the pair's gm, so a code
 found at one temperature holds at the other. Run C plants an offset of
@@ -545,13 +625,36 @@ bandwidth (Design notes, section 2).
 7 Layout
 --------
 
-Every analog block is drawn by its own Magic script (layout/BLOCK.tcl) with
-the kit's device generators and hand routing, and is signed off alone in a
-configuration of kind analog (signoff/BLOCK.toml): no DRC error in KLayout
-or Magic, an LVS match, and the block's own rows on its extracted netlist.
-The sizes and checks are given in the following table, from the sign-off
-runs of ``make check`` on commit 3bbcb2f. Antenna rules are not run, and
-density rules are not run on these cells. The top level is not drawn.
+The analog top level is drawn as one macro, decant_hold_analog
+(layout/decant_hold_analog.tcl), 435.2 x 156.0 um or 67,885 um2, which
+places the five blocks as their own scripts draw them and thirteen kit
+buffers in one row at the logic edge inside a substrate ring. Its
+configuration (signoff/decant_hold_analog.toml) passes in run A with no
+DRC error in KLayout or Magic, an LVS match of 351 devices and 21 ports,
+3975 fF of extracted wiring and the LEF check. x runs straight on m2 from
+flip_hold to the OTA between ground lines, over an m1 ground plate and
+under an m3 one, and a grounded m5 plate covers S_in, flip_hold and the
+x route. The abstract obstructs every routing layer over the whole macro
+(0.693% of met5 left open, all of it pin access). The largest coupling onto
+x from a net that switches after S_x opens is 0.070 fF (p1r, inside
+flip_hold), against the plan's 0.1 fF, and the macro alone holds 0.8 V at
+code 32 with the half cell on within -0.613 mV at every corner. The
+supply drop at the OTA and the bias stays under 1 mV with every supply pin
+connected (0.45 mV at the OTA's vdd at ff_cold).
+
+.. figure:: decant_hold_analog_layout.png
+
+   Layout of decant_hold_analog: S_in on the left, flip_hold, the OTA core
+   with its trim array, and bias on the right; the buffer row along the
+   bottom; the m5 plate outlined
+
+Every analog block is also drawn by its own Magic script (layout/BLOCK.tcl)
+with the kit's device generators and hand routing, and is signed off alone
+in a configuration of kind analog (signoff/BLOCK.toml): no DRC error in
+KLayout or Magic, an LVS match, and the block's own rows on its extracted
+netlist. The sizes and checks are given in the following table, from run
+A. Antenna rules are not run, and density rules are not run on these
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -633,7 +736,7 @@ end.
    Layout of bias
 
 The pictures are drawn by layout/plot_layout.py (``make layout``) from the
-GDS files of commit 3bbcb2f.
+GDS files of commit 464f98f.
 
 8 Open items
 ------------
@@ -641,12 +744,15 @@ GDS files of commit 3bbcb2f.
 The following items are not met, as the sign-off's pending list
 (signoff/pending) records them.
 
-* The held noise estimate of 144 to 189 uV rms misses the 130 uV target
-  (section 6).
+* The held noise estimate of 144 to 189 uV rms (run A) misses the 130 uV
+  target (section 6).
 * The design plan's 70 dB OTA gain target is missed at tt (69.7 dB), ss_hot
   (66.7 dB) and at ff, 1.62 V, 125 C (61.9 dB). The specification's 60 dB
   row is met.
 * The boot switches see up to 9.9% above vdd across a device for under
   1 ns at the clock edges (1.781 V at ss_hot, run A).
+* The search rounds 0.31 to 0.42 LSB below the held value's zero at 0.8 V
+  (run G, section 4). A larger half cell would centre it and is not built
+  yet.
 * signoff labels every figure of run A as a schematic figure, though the
-  run simulates the extracted blocks.
+  run simulates the extracted macro.

@@ -546,3 +546,183 @@ gives 512 devices: 434 of the blocks' own extractions (ota_core 256, bias
 buffers, and 791 capacitors, against 644 in the five blocks alone. The
 benches that probe a block's inner net (startup reads S_in's boot
 capacitor) name it in the flat form (xanalog.xin_top).
+
+9 Records of earlier commits
+----------------------------
+
+The comparisons below were made as the blocks were drawn one by one, and
+each names the runs that it compares. The README gives the figures of the
+drawn macro.
+
+**Schematic blocks against extracted blocks.** The table gives the figures
+that moved by more than 10% between the blocks' schematics and their
+layouts. The schematic column is the run ``signoff sim
+signoff/decant-hold.toml convert sfdr nyquist settle supply startup ota
+switch latch bias --samples 0`` on commit fcec9dc (runs/schematic.txt),
+with every block but ota_core as its schematic with estimated wire loads
+and ota_core extracted. The extracted column is the sign-off run of commit
+3bbcb2f, with all five blocks extracted and the routing between them as
+estimated loads. Every other figure of those benches moved by less than
+10%. The latch slows by about a quarter with its drawn wiring (72 fF in
+all) and keeps a factor of eight below its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic blocks, extracted core
+     - All blocks extracted
+   * - Largest held error at 0.4, 0.8 and 1.2 V (mV)
+     - tt
+     - 0.215
+     - 0.273
+   * -
+     - ss_hot
+     - 0.222
+     - 0.279
+   * -
+     - ss_cold
+     - 0.226
+     - 0.298
+   * -
+     - ff_cold
+     - 0.123
+     - 0.210
+   * - Held error at 0.8 V (mV)
+     - tt
+     - 0.177
+     - 0.081
+   * -
+     - ss_hot
+     - 0.151
+     - 0.082
+   * -
+     - ss_cold
+     - 0.196
+     - 0.132
+   * -
+     - ff_cold
+     - 0.123
+     - 0.016
+   * - Settling error at 200 ns (mV)
+     - ss_hot
+     - 0.232
+     - 0.297
+   * - Pedestal on x (mV)
+     - tt
+     - 0.0207
+     - 0.0067
+   * -
+     - ss_cold
+     - 0.0472
+     - 0.0371
+   * -
+     - ff_cold
+     - 0.0265
+     - 0.0571
+   * - Latch decision for 1 mV (ns)
+     - tt
+     - 4.88
+     - 6.26
+   * -
+     - ss_hot
+     - 7.83
+     - 9.89
+   * -
+     - ss_cold
+     - 9.40
+     - 11.74
+   * -
+     - ff_cold
+     - 2.97
+     - 3.86
+
+**Trim DAC over the drawing steps.** The ladder (ota_core in unity
+feedback, pure binary coding) over 20 seeds at tt, largest figure of the
+20. The runs of commits f568f5a and 89bc9dd stepped the 64 codes in one
+transient; later ones read the same levels from one dc sweep (section 5).
+With bias drawn, the replica's tail and difference diode are drawn in
+fingers, which raises the step by about 5% (section 6) and draws the
+replica's mismatch from other devices, so the seeds give other steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted, ``signoff run signoff/decant-hold-core.toml`` on commit f568f5a
+     - 0.176
+     - 0.134
+     - all 20
+     - 0.371 to 0.551
+   * - Extracted, dc sweep, ``signoff run signoff/decant-hold-core.toml`` on commit 578fd2e
+     - 0.176
+     - 0.136
+     - all 20
+     - 0.371 to 0.551
+   * - Schematic, ``signoff sim signoff/decant-hold.toml dnl --corner tt`` on commit 89bc9dd
+     - 0.161
+     - 0.121
+     - all 20
+     - 0.380 to 0.569
+   * - Extracted core, bias schematic, ``signoff run signoff/decant-hold-core.toml`` on commit 3bbcb2f
+     - 0.176
+     - 0.136
+     - all 20
+     - 0.371 to 0.551
+   * - Extracted core and bias, ``signoff run signoff/decant-hold.toml`` on commit 3bbcb2f
+     - 0.221
+     - 0.130
+     - all 20
+     - 0.425 to 0.599
+
+**Trim across temperature.** ``make cal-sweep`` gave 0.57 mV at ss and
+1.18 mV at ff on commit cf808f6 (input pair in 5 um fingers, ota_core
+alone drawn), 0.57 and 0.94 mV on commit e0675ed (redrawn pair, wider
+S_x), and 0.61 and 0.82 mV on commit 21596c8 with every block extracted.
+
+**Corners before the blocks were drawn.** ``make corners SEEDS=20`` on
+commit ab974ed, ota_core alone extracted and S_x at 1/0.15 um, gave the
+following figures over 20 seeds a corner. Its SFDR read up to 6 dB away
+from the sign-off run of commit f568f5a (1 ns steps, the RTL and no KLU);
+the largest spurs, 4 to 23 uV on the held samples, are of the size of the
+5 uV by which the 5 ns step alone moved a held value (section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Convert over 20 seeds
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Held error at 0.8 V after trim (mV)
+     - ±1.5
+     - -0.213 to +0.214
+     - -0.276 to +0.199
+     - -0.211 to +0.203
+     - -0.224 to +0.284
+   * - Largest error at 0.4, 0.8 and 1.2 V (mV)
+     - 1.5
+     - 0.237
+     - 0.299
+     - 0.236
+     - 0.284
+   * - Untrimmed held error at 0.8 V (mV)
+     -
+     - -4.43 to +4.81
+     - -4.36 to +4.64
+     - -4.37 to +4.83
+     - -4.49 to +4.96
+   * - Final code
+     -
+     - 22 to 40
+     - 22 to 40
+     - 21 to 40
+     - 21 to 40
+   * - Calibration time (us)
+     - 60
+     - 54.40
+     - 54.40
+     - 54.40
+     - 54.40

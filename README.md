@@ -14,71 +14,78 @@ latch and the logic in rtl/trim_sar.sv.
 The trim step follows the input pair's gm1 over temperature, so a part
 trimmed cold still holds its trim hot. The unit current comes from a
 replica of the input pair in the bias block, whose gates differ by VCM/22,
-so the step is a fixed fraction of VCM. Every analog block is drawn in
-Magic, with the matched devices in common centroid or mirror symmetry with
-dummies, and every whole-circuit figure is simulated on the extracted
-netlists of all five blocks.
+so the step is a fixed fraction of VCM. The five analog blocks and the
+kit buffers that drive them are drawn as one macro, decant_hold_analog,
+with its LEF abstract; trim_sar sits beside it as its own routed block.
+Every whole-circuit figure is simulated on the macro's flat extraction,
+the routing between the blocks included.
 
 ## 1 Block diagram
 
-The diagram shows the signal path and the calibration loop.
+The diagram shows the signal path and the calibration loop. Everything
+inside the frame is the macro decant_hold_analog.
 
 ```
-            p1                                p2 (S_f)
- vin ──[boot_switch]──── a ──────────────[boot_switch]──────┬──── vout ──► SAR (2 pF)
-        drawn            │                                  │
-                        Cs 2 pF          flip_hold, drawn   │
-                         │      p1e (S_x)        p1r (S_r)  │
-                         x ──┬──[sw]── vcm    x ──[sw]──────┤
-                             │                              │
-                             └──────────(−)[ ota ]──────────┘
-                               vcm ──── (+)[     ]◄── inj_a, inj_b ◄── [trim_dac] ◄── code, half
- vcm, ibias ──► [bias, drawn] ──► vbp, vbpd ──► ota, trim_dac   (ota and trim_dac form ota_core, drawn)
- vout, vcm ──► [latch, drawn] ──► cmp ──► [trim_sar] ──► code[5:0], half, phases, strobe, done
+ ┌─ decant_hold_analog ───────────────────────────────────────────────────────────────┐
+ │          p1                                p2 (S_f)                                  │
+ │ vin ──[boot_switch]──── a ──────────────[boot_switch]──────┬──── vout ──► SAR (2 pF) │
+ │                         │                                  │                         │
+ │                        Cs 2 pF          flip_hold          │                         │
+ │                         │      p1e (S_x)        p1r (S_r)  │                         │
+ │                         x ──┬──[sw]── vcm    x ──[sw]──────┤                         │
+ │                             │                              │                         │
+ │                             └──────────(−)[ ota ]──────────┘                         │
+ │                               vcm ──── (+)[     ]◄── inj_a, inj_b ◄── [trim_dac]     │
+ │ vcm, ibias ──► [bias] ──► vbp, vbpd ──► ota, trim_dac    (ota and trim_dac: ota_core)│
+ │ vout, vcm ──► [latch] ──► cmp                                                        │
+ │ kit buffers: code, half, phases, strobe, done ◄── l5…l0, lhalf, lp1…lp2, lstrobe     │
+ └──────────────────────────────────────────────────┬──────────────────────▲───────────┘
+                                                    cmp                    │
+                                                     └──► [trim_sar] ──────┘
 ```
 
-Each analog block is one SPICE subcircuit in cells/. The top level,
-cells/decant_hold.sp, drives every switch gate and code bit from the logic
-through sky130_fd_sc_hd__buf_2 cells. In the whole-circuit benches trim_sar
-runs as its synthesised sky130_fd_sc_hd netlist (the OpenROAD flow's
-synthesis, with the kit's Verilog cell models) in Icarus inside ngspice
-through d_cosim. The RTL is simulated in the logic bench. Each analog
-block's layout is drawn by its own Magic script, layout/BLOCK.tcl, with the
-drawing procedures that layout/draw.tcl holds for all of them, and
-flip_hold places the boot_switch cell for S_f. The top level is not drawn,
-so the routing between the blocks is carried as estimated wire loads in
-cells/decant_hold.sp and, for benches that instance the blocks directly, in
-benches/wires.inc.
+Each analog block is one SPICE subcircuit in cells/ and is drawn by its own
+Magic script, layout/BLOCK.tcl, with the drawing procedures that
+layout/draw.tcl holds for all of them. cells/decant_hold_analog.sp places
+the five blocks and thirteen sky130_fd_sc_hd__buf_2 cells, one on every
+switch gate, code bit, the strobe and done, and layout/decant_hold_analog.tcl
+draws it from the blocks' own cells. cells/decant_hold.sp is the whole
+circuit: trim_sar and one macro. In the whole-circuit benches trim_sar runs
+as its synthesised sky130_fd_sc_hd netlist (the OpenROAD flow's synthesis,
+with the kit's Verilog cell models) in Icarus inside ngspice through
+d_cosim. The RTL is simulated in the logic bench.
 
 ## 2 Results
 
 ### 2.1 Sign-off
 
-The table gives the figures of the sign-off run `make check` (`signoff run
-signoff/decant-hold.toml`) on commit 3bbcb2f, with all five analog blocks
-as their extracted netlists, the routing between them as estimated wire
-loads, and trim_sar co-simulated from its synthesised netlist. The corners
-are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V,
--40 C) and ff_cold (ff, 1.98 V, -40 C). signoff labels these figures "on the
-schematic", as it does every figure of a configuration of kind models,
-though each run's netlist holds the extracted blocks (signoff/pending,
-view_label). The model's figures are in section 2.7.
+The table gives the figures of the sign-off run of CI (`bash .ci/run` on a
+clean clone of commit 464f98f, `signoff run signoff/decant-hold.toml`), on
+the macro's flat extraction, with trim_sar co-simulated from its
+synthesised netlist. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V,
+125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C).
+signoff labels these figures "on the schematic", as it does every figure of
+a configuration of kind models, though each run's netlist holds the
+extraction (signoff/pending, view_label). The row with planted offsets
+failed to run in that run and is taken from `signoff sim
+signoff/decant-hold.toml planted --corner tt` on commit 2931be0, which
+mended it. The model's figures are in section 2.7.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.273 | 0.279 | 0.298 | 0.210 |
-| Held error at 0.8 V after trim (mV) | ±1.5 | 0.081 | 0.082 | 0.132 | 0.016 |
+| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.240 | 0.298 | 0.312 | 0.248 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | 0.031 | 0.081 | 0.130 | -0.033 |
 | Calibration time from reset release (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
-| SFDR, 0.8 Vpp at 11/128 of fs, untrimmed (dB) | ≥ 60 | 97.3 | 91.7 | 89.8 | 99.3 |
-| SFDR, 0.8 Vpp at 61/128 of fs, sampling path, untrimmed (dB) | ≥ 60 | 89.4 | 80.6 | 79.7 | 86.8 |
-| Settling error 200 ns after the hold edge (mV) | 1.0 | 0.130 | 0.297 | 0.118 | 0.106 |
-| Supply current at 2 MS/s (uA) | 600 | 261.7 |  |  |  |
+| SFDR, 0.8 Vpp at 11/128 of fs, untrimmed (dB) | ≥ 60 | 96.0 | 90.4 | 87.3 | 97.1 |
+| SFDR, 0.8 Vpp at 61/128 of fs, sampling path, untrimmed (dB) | ≥ 60 | 89.5 | 79.8 | 78.8 | 97.4 |
+| Settling error 200 ns after the hold edge (mV) | 1.0 | 0.136 | 0.298 | 0.115 | 0.111 |
+| Supply current at 2 MS/s (uA) | 600 | 261.8 |  |  |  |
 | OTA gain, lowest over 0.4 to 1.2 V out (dB) | ≥ 60 | 69.7 | 66.7 | 71.0 | 70.9 |
-| OTA gain-bandwidth with the hold load (MHz) | ≥ 10 | 16.2 | 12.5 | 18.0 | 20.9 |
-| Hold-loop phase margin (deg) | ≥ 60 | 75.0 | 76.2 | 84.0 | 73.0 |
+| OTA gain-bandwidth with the hold load (MHz) | ≥ 10 | 16.0 | 12.4 | 17.9 | 20.6 |
+| Hold-loop phase margin (deg) | ≥ 60 | 75.0 | 76.2 | 83.8 | 73.2 |
 | Start-up after the 10 us supply ramp (us) | 5 | 0.73 | 1.58 | 2.39 | 0.00 |
-| Held noise, .noise estimate plus kT/Cs (uV rms) | 130 | 166 | 189 | 144 | 152 |
-| Largest held error with -9 to 9 mV planted (mV) | 1.5 | 0.410 |  |  |  |
+| Held noise, .noise estimate plus kT/Cs (uV rms) | 130 | 166 | 189 | 144 | 153 |
+| Largest held error with -9 to 9 mV planted (mV) | 1.5 | 0.468 |  |  |  |
 | Input switch Ron over 0.4 to 1.2 V (ohm) | 200 | 94.8 | 157.1 | 102.6 | 48.4 |
 | S_f Ron over 0.4 to 1.2 V (ohm) | 200 | 94.9 | 157.6 | 102.9 | 48.4 |
 | Pedestal on x when S_x opens (mV) | 0.25 | 0.0067 | 0.0283 | 0.0371 | 0.0571 |
@@ -92,60 +99,35 @@ so the ota bench runs .noise on the OTA in the hold loop at 0.8 V with the
 sample and the latch. It misses the 130 uV of the plan's budget after three
 recorded attempts (design notes, section 2) and stays in signoff/pending.
 
-The figures that moved by more than 10% between the blocks' schematics and
-their layouts are given in the following table. The schematic column is the
-run `signoff sim signoff/decant-hold.toml convert sfdr nyquist settle supply
-startup ota switch latch bias --samples 0` on commit fcec9dc (runs/schematic.txt),
-with every block but ota_core as its schematic with estimated wire loads and
-ota_core extracted. The extracted column is the sign-off run above. Every
-other figure of those benches moved by less than 10%.
+The figures that moved by more than 10% against the run with the five
+blocks extracted on their own and the routing between them as estimated
+loads (the sign-off run of commit 3bbcb2f) are given in the following
+table. Every other figure moved by less than 10%. The held errors at
+0.8 V are tens of microvolts, where the trim's rounding sets the figure;
+their largest move is 0.05 mV. The planted-offset row moves with the
+rounding of its searches, and model_agreement with the model's held share
+of the trim (section 2.7).
 
-| Figure | Corner | Schematic blocks, extracted core | All blocks extracted |
+| Figure | Corner | Five blocks, estimated routing (3bbcb2f) | Macro extracted (CI of 464f98f) |
 |---|---|---|---|
-| Largest held error at 0.4, 0.8 and 1.2 V (mV) | tt | 0.215 | 0.273 |
-| | ss_hot | 0.222 | 0.279 |
-| | ss_cold | 0.226 | 0.298 |
-| | ff_cold | 0.123 | 0.210 |
-| Held error at 0.8 V (mV) | tt | 0.177 | 0.081 |
-| | ss_hot | 0.151 | 0.082 |
-| | ss_cold | 0.196 | 0.132 |
-| | ff_cold | 0.123 | 0.016 |
-| Settling error at 200 ns (mV) | ss_hot | 0.232 | 0.297 |
-| Pedestal on x (mV) | tt | 0.0207 | 0.0067 |
-| | ss_cold | 0.0472 | 0.0371 |
-| | ff_cold | 0.0265 | 0.0571 |
-| Latch decision for 1 mV (ns) | tt | 4.88 | 6.26 |
-| | ss_hot | 7.83 | 9.89 |
-| | ss_cold | 9.40 | 11.74 |
-| | ff_cold | 2.97 | 3.86 |
-
-The held errors are a few tenths of a millivolt, where the trim's rounding
-and the pedestal of tens of microvolts set the figure, so their moves stay
-well inside the budget. The latch slows by about a quarter with its drawn
-wiring (72 fF in all) and keeps a factor of eight below its limit.
+| Held error at 0.8 V (mV) | tt | 0.081 | 0.031 |
+| | ff_cold | 0.016 | -0.033 |
+| Largest held error at 0.4, 0.8 and 1.2 V (mV) | tt | 0.273 | 0.240 |
+| | ff_cold | 0.210 | 0.248 |
+| SFDR at 61/128 of fs (dB) | ff_cold | 86.8 | 97.4 |
+| Largest held error with offsets planted (mV) | tt | 0.410 | 0.468 (2931be0) |
+| Model against transistors (mV) | tt | 0.211 | 0.070 |
 
 ### 2.2 Trim DAC
 
-The trim DAC ladder (ota_core in unity feedback, pure binary coding) was run
-over 20 mismatch seeds at tt in both views. The table gives the largest
-figure of the 20 seeds. The runs of commits f568f5a and 89bc9dd stepped
-the 64 codes in one transient. The bench now reads the same levels from one
-dc sweep (design notes, section 5).
-
-| View and run | Largest DNL (LSB) | Largest INL (LSB) | Monotonic | Step (mV) |
-|---|---|---|---|---|
-| Extracted, `signoff run signoff/decant-hold-core.toml` on commit f568f5a | 0.176 | 0.134 | all 20 | 0.371 to 0.551 |
-| Extracted, dc sweep, `signoff run signoff/decant-hold-core.toml` on commit 578fd2e | 0.176 | 0.136 | all 20 | 0.371 to 0.551 |
-| Schematic, `signoff sim signoff/decant-hold.toml dnl --corner tt` on commit 89bc9dd | 0.161 | 0.121 | all 20 | 0.380 to 0.569 |
-| Extracted core, bias schematic, `signoff run signoff/decant-hold-core.toml` on commit 3bbcb2f | 0.176 | 0.136 | all 20 | 0.371 to 0.551 |
-| Extracted core and bias, `signoff run signoff/decant-hold.toml` on commit 3bbcb2f | 0.221 | 0.130 | all 20 | 0.425 to 0.599 |
-
-The step spreads by about 10% sigma from the replica's own offset, as the
-review of the replica bias predicted (doc/design_review.rst, section 4).
-With bias drawn, the replica's tail and difference diode are drawn in
-fingers, which raises the unit current and the step by about 5% (design
-notes, section 6) and draws the replica's mismatch from other devices, so
-the seeds give other steps.
+The trim DAC ladder (ota_core in unity feedback, pure binary coding) runs
+over 20 mismatch seeds at tt. In the sign-off run of CI on commit 464f98f
+the largest DNL is 0.176 LSB with ota_core extracted and bias as its
+schematic (signoff/decant-hold-core.toml), and 0.221 LSB with both
+extracted (signoff/decant-hold.toml), the largest INL 0.130 LSB, every seed
+monotonic. The step spreads by about 10% sigma from the replica's own
+offset, as the review of the replica bias predicted (design review,
+section 4). Earlier runs are compared in the design notes, section 9.
 
 ### 2.3 Trim held across temperature
 
@@ -155,9 +137,9 @@ over, at ss (1.62 V) and ff (1.98 V). The table gives the run of commit
 21596c8 (runs/cal-sweep.txt), with every block extracted.
 
 The largest held error is 0.61 mV at ss and 0.82 mV at ff, against the
-row cal_sweep's 1.5 mV. The run of commit cf808f6, with the input pair in
-5 um fingers and ota_core alone drawn, gave 0.57 and 1.18 mV, and that of
-commit e0675ed, with the redrawn pair and the wider S_x, 0.57 and 0.94 mV.
+row cal_sweep's 1.5 mV. The sweep costs about two CPU-hours and has not
+been repeated on the macro, whose top-level routing moves the held values
+of the sign-off run by 0.05 mV at most (section 2.1).
 
 | Process, supply | Trim at | Hold at | Planted offset (mV) | Code | Error at trim (mV) | Held error (mV) |
 |---|---|---|---|---|---|---|
@@ -183,35 +165,29 @@ most.
 
 ### 2.4 Mismatch and corners
 
-`make corners SEEDS=20` ran on commit ab974ed (runs/corners.txt), extracted
-core, with trim_sar co-simulated from its synthesised netlist. That commit
-predates the wider S_x and the drawn blocks, and the 80 convert samples
-have not been repeated on them; the sign-off run holds the whole circuit at
-each corner with nominal devices (section 2.1), and the model over 20 seeds
-a corner with every block extracted (section 2.7). Its convert
-step sampled tt only, because signoff sim draws samples at tt unless a
-corner is named, so convert over 20 seeds at ss_hot, ss_cold and ff_cold
-was run on the same commit with the corner named, as the target now does.
-The record holds both. Every sample of every corner is trimmed and meets
-the held-error rows, as the following table gives.
+`make corners SEEDS=20` ran on the macro on commit 142ecc2
+(runs/corners.txt), with trim_sar co-simulated from its synthesised
+netlist. Every sample of every corner is trimmed and meets the held-error
+rows and the stretch row's 0.75 mV, as the following table gives.
 
 | Convert over 20 seeds | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Held error at 0.8 V after trim (mV) | ±1.5 | -0.213 to +0.214 | -0.276 to +0.199 | -0.211 to +0.203 | -0.224 to +0.284 |
-| Largest error at 0.4, 0.8 and 1.2 V (mV) | 1.5 | 0.237 | 0.299 | 0.236 | 0.284 |
-| Untrimmed held error at 0.8 V (mV) | | -4.43 to +4.81 | -4.36 to +4.64 | -4.37 to +4.83 | -4.49 to +4.96 |
-| Final code | | 22 to 40 | 22 to 40 | 21 to 40 | 21 to 40 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.428 to +0.093 | -0.368 to +0.150 | -0.362 to +0.178 | -0.558 to +0.012 |
+| Largest error at 0.4, 0.8 and 1.2 V (mV) | 1.5 | 0.611 | 0.554 | 0.504 | 0.769 |
+| Untrimmed held error at 0.8 V (mV) | | -5.35 to +6.81 | -5.07 to +6.65 | -5.13 to +6.89 | -5.64 to +6.96 |
+| Final code | | 18 to 40 | 19 to 40 | 17 to 40 | 18 to 40 |
 | Calibration time (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
 
-The same run repeats dnl over 20 seeds at tt (largest DNL 0.176 LSB, INL
-0.136 LSB, all monotonic) and every other bench once a corner, with the
-figures of the sign-off table of section 2.1. The SFDR there reads up to
-6 dB away from the sign-off run of commit f568f5a (94.4, 84.5, 89.5 and
-89.6 dB, with 1 ns steps, the RTL and no KLU). Its largest spurs of 4 to
-23 uV on the held samples are of the size of the 5 uV by which the 5 ns
-step alone moved a held value (design notes, section 5), so the SFDR figure
-can move by several dB between such changes while staying far above 66 dB. The noise estimate misses its 130 uV at every corner, as
-in section 2.1.
+The held errors sit below zero rather than about it: the search decides on
+vout with x at VCM and sees neither the pedestal nor the held value's
+dependence on the level, so it rounds 0.31 LSB (tt) to 0.42 LSB (ff_cold)
+below the held value's zero at 0.8 V (design notes, section 7). This is
+open in signoff/pending. The same run repeats dnl over 20 seeds at tt
+(largest DNL 0.221 LSB, INL 0.130 LSB, all monotonic) and every other
+bench once a corner. Those figures are within 1 dB or 0.01 mV of the
+sign-off table of section 2.1, which is of a later commit that adds supply
+pieces at the macro's corners, the model's held share of the trim and the
+hold path's routing couplings in benches/wires.inc.
 
 ### 2.5 Crossings
 
@@ -246,13 +222,92 @@ of the core gave 59.2 dB at ff_lv_hot, which the redrawn input pair mended
 
 ### 2.6 Layout
 
-Every analog block is drawn by its own Magic script with the kit's device
-generators and hand routing, and has a sign-off configuration of kind
-analog (signoff/BLOCK.toml) that requires zero DRC errors in KLayout and
-Magic, an LVS match, and rows on that block alone from its own bench on the
-extracted netlist. The table gives the sign-off runs of `make check` on
-commit 3bbcb2f, in which every block configuration ended on SIGNOFF PASS. Antenna and density rules are
-not run.
+![decant_hold_analog layout](doc/decant_hold_analog_layout.png)
+
+The macro decant_hold_analog measures 435.2 x 156.0 um (67,885 um2). Its
+configuration (signoff/decant_hold_analog.toml) ended on SIGNOFF PASS in
+the sign-off run of CI on commit 464f98f: no DRC error in KLayout or
+Magic, an LVS match of 351 devices (after parallel fingers are merged) and
+21 ports, 3975 fF of extracted wiring, the LEF check, and its own rows
+given below. Antenna and density rules are not run.
+
+The blocks are placed from one line: x runs straight on m2 from flip_hold's
+x track into the OTA's inverting input, 24.6 um, between m2 ground lines,
+over an m1 ground plate and under an m3 one, and vout runs beside it on the
+far side of the upper ground line. S_in is mirrored beside flip_hold with a
+straight across, bias faces the trim array with vbpd level with the OTA's,
+and the latch sits under the OTA's output column. The thirteen buffers sit
+in one row at the logic edge inside a substrate ring, below the vdd and
+vss straps. A grounded m5 plate covers S_in, flip_hold and the x route, and
+supply pieces on every routing layer at two opposite corners make the
+abstract obstruct the whole macro. p1e and p1r cross vin's and vcm's
+risers on m4 over a grounded m3 plate, the one crossing that the blocks'
+pin order forces (design notes, section 8).
+
+| Row on the macro alone | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Held error at 0.8 V, code 32 with the half cell on (mV) | ±1.5 | -0.472 | -0.463 | -0.377 | -0.613 |
+| Largest coupling onto x from a switched net (fF) | 0.1 | 0.0697 (p1r, inside flip_hold) | | | |
+| Share of the macro that the abstract leaves open, worst layer (%) | 1 | 0.693 (met5, pin access) | | | |
+| Ports with no pin, pins narrower than their layer's minimum | 0 | 0, 0 | | | |
+
+The extracted couplings of x and a are listed by `make wires` in
+runs/couplings.txt, as the macro's total, the blocks' own and the
+top-level routing's share. The following table gives every switched net's
+coupling to x and to a in the macro, and x's coupling to every other net
+but vss. S_x's gate (p1e) and its dummy's (p1eb) are switched too; their
+couplings set the pedestal, which the pedestal row holds.
+
+| Net | To x (fF) | Of it, top-level routing | To a (fF) | Of it, top-level routing |
+|---|---|---|---|---|
+| p1 (g1) | 0 | 0 | 2.720 | 0.131 |
+| p1e (g1e) | 0.152 | 0 | 0 | -0.007, shielded by the plates |
+| p1r (g1r) | 0.070 | 0.004 | 0.001 | 0.000 |
+| p2 (g2) | 0 | 0 | 2.735 | 0 |
+| S_f's inner nodes, largest (mid) | 0.053 | 0 | 1.395 (bottom) | 0 |
+| S_in's inner nodes | 0 | 0 | 1.395 (bottom) | 0 |
+| strobe, code bits, logic pins | 0 | 0 | 0 | 0 |
+| p1eb, S_x's dummy gate | 0.142 | 0 | | |
+| vcm | 2.131 | 0.330 | | |
+| vout | 0.988 | 0.119 | | |
+| vbp | 0.182 | 0 | | |
+| vdd | 0.128 | 0.001 | | |
+| OTA tail and first-stage nodes | 7.776 | 0.008 | | |
+
+Coupling onto a after S_x opens does not reach the held value, since x
+then floats with its charge fixed; only coupling onto x counts, about
+0.85 mV a fF from p1 or p2 (design notes, section 8). The m5 plate adds
+84 fF from x to vss, which lowers beta by about 3%.
+
+The supplies enter at four vdd pins (two on the top edge above the OTA's
+and the bias block's supply columns, one at each end of the logic edge's
+vdd strap) and two vss pins (both ends of the vss strap); the m5 plate
+carries the OTA's ground to the strap. Sheet resistances are the kit's
+Magic technology file's (m3 and m4 0.047, m5 0.029 ohm/sq; via2 and via3
+3.41, via4 0.38 ohm a cut). With every pin connected, a resistor model of
+the drawn straps (review of the macro) gives 0.45 mV at the OTA's vdd and
+0.23 mV at its vss at ff_cold, where the OTA draws 198 uA; with vdd brought
+to the logic edge alone it gives 2.4 mV, which moved the held value by
+2.3 uV. Every supply pin must therefore be connected for the plan's 1 mV.
+
+| Strap | Layer | Width (um) | Length (um) |
+|---|---|---|---|
+| vdd, logic edge | m4 | 2.0 | 435 |
+| vss, logic edge | m4 | 2.0 | 435 |
+| vdd, top edge | m4 | 3.5 | 352 |
+| vdd, east edge, joining the two | m4 | 2.0 | 140 |
+| OTA supply column | m4 | 1.2 over 34.5 um, else 9.7 to 15.7 | 75 |
+| OTA supply bar, on 48 via2 and via3 pairs | m4 | 0.8 | 32 |
+| bias supply column | m4 | 8.0 | 58 |
+| bias ground column | m3 | 1.0 | 24 |
+| ground plate over S_in, flip_hold and x | m5 | 123.7 x 71.0 | |
+
+Each block is also signed off alone in a configuration of kind analog
+(signoff/BLOCK.toml), with zero DRC errors, an LVS match and rows on that
+block alone. The table gives the sign-off run of CI on commit 464f98f, in
+which every block configuration ended on SIGNOFF PASS. The LVS counts are
+of the schematic's devices after parallel fingers are merged and shorted
+dummies dropped.
 
 | Block | Size (um) | Area (um2) | LVS devices | Wiring (fF) | Row on the block alone | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|---|---|
@@ -263,9 +318,6 @@ not run.
 | latch | 15.4 x 21.2 | 327 | 27 | 72 | decision for 1 mV (ns), limit 100 | 6.26 | 9.90 | 11.75 | 3.86 |
 | bias | 137.2 x 74.2 | 10,175 | 61 | 666 | vbpd sink margin (mV), at least 0 | 388 | 309 | 115 | 506 |
 | | | | | | trim unit current (nA), 50 to 250 | 138.2 | 120.4 | 156.6 | 161.0 |
-
-The LVS counts are of the schematic's devices after parallel fingers are
-merged and shorted dummies dropped.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
@@ -317,63 +369,59 @@ The pictures are drawn by layout/plot_layout.py from the GDS files that
 
 model/decant_hold_model.sv holds the value that the plan's equation gives,
 
-    vout = vin + (Vos - Vtrim)/beta + Vped - (vin - VCM)/(A beta)
+    vout = vin + (Vos - Vtrim)/beta_held + Vped - (vin - VCM)/(A beta)
 
 with the 64 trim levels and the half step, and its calibration integrates
 the residual open loop for as long as trim_sar keeps p1r low, then compares
 it with the latch's threshold. trim_sar's RTL drives it in Icarus
 (model/model_bench.sv). The command bench model takes every parameter from
-three block runs at the sample's corner and seed, writes them to
-model.params in the sample's run folder and runs the model.
+block runs at the sample's corner and seed, writes them to model.params in
+the sample's run folder and runs the model.
 
 | Parameter | Block run |
 |---|---|
 | Vos, the 64 trim levels, the half step | benches/model_dc.sp: static hold on the extracted ota_core, one dc sweep over the codes |
 | beta, gain-bandwidth, dc gain for the search | benches/model_dc.sp: ac run and the error at 0.4 and 1.2 V out |
+| beta_held, the held value's share of the trim | benches/model_dc.sp's span over codes 0 to 63 against benches/model_step.sp's held span at codes 0 and 63 |
 | A and Vped as the held value sees them | benches/model_step.sp: switching hold at code 32, 0.8, 0.4 and 1.2 V |
 | Latch threshold and sense | benches/model_latch.sp: bisection to 0.3 mV |
 
 A is taken from the switching hold because the held error there falls by a
-quarter of what the dc gain gives (design notes, section 7). The block runs
-instance the drawn blocks' extracted netlists and the estimated routing
-between them (benches/wires.inc). The table gives the model bench of the
-sign-off run of commit 3bbcb2f, 20 seeds at each corner. Every figure in it
-is the model's.
+quarter of what the dc gain gives, and beta_held because the held value
+takes the trim about 1% more strongly than the ac share gives (design
+notes, section 7). The block runs instance the drawn blocks' extracted
+netlists and the routing between them from the macro's extraction
+(benches/wires.inc, written by `make wires`). The table gives the model
+bench of the sign-off run of CI on commit 464f98f, 20 seeds at each
+corner. Every figure in it is the model's.
 
 | Figure over 20 seeds | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Held error at 0.8 V after trim (mV) | ±1.5 | -0.364 to +0.170 | -0.341 to +0.212 | -0.272 to +0.238 | -0.336 to +0.232 |
-| Untrimmed held error at 0.8 V (mV) | | -6.63 to +3.75 | -6.62 to +3.58 | -6.60 to +3.79 | -6.67 to +3.97 |
-| Final code | | 24 to 42 | 24 to 42 | 24 to 43 | 24 to 42 |
-| Calibration time (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.408 to +0.121 | -0.361 to +0.216 | -0.329 to +0.184 | -0.474 to +0.105 |
+| Untrimmed held error at 0.8 V (mV) | | -6.91 to +3.85 | -6.82 to +3.70 | -6.84 to +3.88 | -7.03 to +4.03 |
 
-Every sample meets the stretch row's 0.75 mV as well. The seeds draw other
-offsets than in `make model SEEDS=20` on commit 99cee03 (runs/model.txt),
-with ota_core alone extracted, because the drawn blocks' devices are drawn
-in another order.
+Every sample meets the stretch row's 0.75 mV as well. The model's seeds
+draw other offsets than the whole circuit's, because the block runs
+instance the devices in another order; `make model SEEDS=20` was not
+repeated apart from this sign-off run (its record, runs/model.txt, is of
+commit 99cee03).
 
 The model and the whole circuit (benches/cal_hold.sp with the code held by
 benches/code_hold.sv) hold the same nine codes at 0.4, 0.8 and 1.2 V in the
-command bench model_check at tt. In the sign-off run the largest difference
-is 0.211 mV against the row model_agreement's 0.3 mV.
+command bench model_check at tt. In the sign-off run the largest
+difference is 0.070 mV against the row model_agreement's 0.3 mV.
 
 | Code | 0.4 V, model / transistors (mV) | 0.8 V (mV) | 1.2 V (mV) |
 |---|---|---|---|
-| 0 | -17.091 / -17.250 | -17.279 / -17.490 | -17.467 / -17.669 |
-| 1 | -16.562 / -16.718 | -16.750 / -16.957 | -16.938 / -17.134 |
-| 2 | -16.033 / -16.185 | -16.221 / -16.423 | -16.409 / -16.600 |
-| 4 | -14.976 / -15.120 | -15.164 / -15.357 | -15.352 / -15.533 |
-| 8 | -12.864 / -12.994 | -13.052 / -13.225 | -13.240 / -13.397 |
-| 16 | -8.647 / -8.747 | -8.835 / -8.964 | -9.022 / -9.135 |
-| 32 | -0.226 / -0.261 | -0.414 / -0.451 | -0.602 / -0.620 |
-| 33 (the search's code) | +0.300 / +0.270 | +0.112 / +0.081 | -0.075 / -0.085 |
-| 63 | +16.121 / +16.227 | +15.933 / +16.093 | +15.745 / +15.917 |
-
-The model reads about 1.2% low at the ends of the range, where the held
-error is beta's share of 16 mV, against 0.6% with ota_core alone drawn
-(commit 99cee03), so its beta from the ac run at 100 kHz is a little high
-and more so with the drawn flip_hold. The cause of that difference is not
-traced. The search's code is the one that convert finds at tt.
+| 0 | -17.886 / -17.889 | -18.089 / -18.156 | -18.292 / -18.347 |
+| 1 | -17.333 / -17.338 | -17.536 / -17.604 | -17.739 / -17.803 |
+| 2 | -16.781 / -16.788 | -16.984 / -17.052 | -17.186 / -17.250 |
+| 4 | -15.676 / -15.687 | -15.879 / -15.947 | -16.082 / -16.145 |
+| 8 | -13.469 / -13.479 | -13.671 / -13.740 | -13.874 / -13.936 |
+| 16 | -9.061 / -9.081 | -9.263 / -9.330 | -9.466 / -9.522 |
+| 32 | -0.260 / -0.299 | -0.463 / -0.520 | -0.665 / -0.708 |
+| 33 (the search's code) | +0.290 / +0.247 | +0.088 / +0.031 | -0.115 / -0.157 |
+| 63 | +16.826 / +16.756 | +16.623 / +16.600 | +16.420 / +16.412 |
 
 ### 2.8 Search logic and flow
 
@@ -387,7 +435,7 @@ through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast
 (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty) and a 5% derate on both. The
 flow's synthesis also gives the netlist that the whole-circuit benches
 co-simulate. The table gives `signoff sim signoff/decant-hold.toml logic
-flow` on commit 99cee03, and the sign-off run of commit 3bbcb2f gives the
+flow` on commit 99cee03, and the sign-off run of CI on commit 464f98f gives the
 same figures.
 
 | Row | Limit | Figure |
@@ -404,27 +452,52 @@ same figures.
 
 Each fault is a patch that signoff applies to a copy of the project, with
 the row that must fail. The figure is the one that caught it in the
-sign-off run of CI (`bash .ci/run` on a clean clone) on commit e07e4d9,
-whose figures are otherwise those of commit 3bbcb2f to the last digit.
+sign-off run of CI on commit 464f98f.
 
 | Fault | Patch | Row that catches it | Figure |
 |---|---|---|---|
 | Boot capacitor drawn at a quarter of its area | tests/faults/boot_capacitor_quarter_size.patch | input_switch_ron | 256.5 ohm at ss_hot |
-| S_x drawn with S_r's 1/0.15 um cell | tests/faults/sx_narrow.patch | sfdr_nyquist | 54.4 dB at ss_cold |
+| S_x drawn with S_r's 1/0.15 um cell | tests/faults/sx_narrow.patch | sfdr_nyquist | 54.1 dB at ss_cold |
+| Code bits 4 and 3 exchanged at the core's pins in the macro, schematic and layout | tests/faults/core_code_bits_swapped.patch | model_agreement | 4.48 mV |
+| Keep and clear of a trial bit exchanged in trim_sar | tests/faults/trim_sar_keep_clear.patch | logic_failures | 192 |
+| p2 carried over the hold capacitor on m5 through a slot in the ground plate | tests/faults/p2_over_hold_capacitor.patch | macro_held_error, x_switched_coupling (macro configuration) | -8.60 mV at ff_cold; 7.51 fF |
+| The m5 piece at the macro's bottom-left corner left out | tests/faults/m5_corner_missing.patch | abstract_open (macro configuration) | 11.8% |
 | m3 pad missing in a via stack of ota_core | tests/faults/ota_core_layout.patch | drc (core configuration) | m3.6 |
 | Replica gate strap run to the vcm riser in bias | tests/faults/bias_replica_gate.patch | lvs (bias configuration) | XR2's gate on vcm |
-| Code bits 4 and 3 exchanged at the core's pins | tests/faults/core_code_bits_swapped.patch | model_agreement | 4.39 mV |
-| Keep and clear of a trial bit exchanged in trim_sar | tests/faults/trim_sar_keep_clear.patch | logic_failures | 192 |
 
 ### 2.10 Open items
 
 Items not met or not built yet are listed with their reasons in
 signoff/pending, which `make check` prints. They are the held noise
-estimate, the plan's 70 dB gain target (the specification's 60 dB is met),
-overshoots of up to 10% inside the boot switches for under 1 ns, and the
-view label that signoff prints for the figures of the extracted blocks.
+estimate, the search's rounding below the held value's zero, the plan's
+70 dB gain target (the specification's 60 dB is met), overshoots of up to
+10% inside the boot switches for under 1 ns, and the view label that
+signoff prints for the figures of the extracted blocks. The power-down
+mode of the plan (section 7.2) is not built yet.
 
-## 3 Use
+## 3 Pins
+
+The macro decant_hold_analog is the cell that the chip places. Its pins
+are labelled on metal at the macro's edge, and its abstract
+(build/lef/decant_hold_analog.lef, written by Magic) gives them as the
+following table lists. trim_sar drives the logic edge from outside the
+macro.
+
+| Pin | Edge | Layer | Direction | Driven by, or drives | Needs |
+|---|---|---|---|---|---|
+| vin | top | m2 | input | the divided output or battery voltage, 0.4 to 1.2 V | a source of 1 kohm or less; Cs takes 2 pF of charge each sample |
+| vcm | top | m5 | input | a 0.55 V reference | 100 ohm or less with 10 pF to vss, as in the benches |
+| ibias | top | m5 | input | a 10 uA current source from vdd | the pin sits at an NMOS diode's gate voltage |
+| vout | top | m3 | output | the SAR's 2 pF sampling capacitor | sampled 440 ns into each 500 ns period |
+| l5 … l0, lhalf | bottom | m2 | input | trim_sar's code and half cell | static after done |
+| lp1, lp1e, lp1r, lp2 | bottom | m2 | input | trim_sar's gated phases | non-overlapping, with the plan's timing, edges of about 0.2 ns |
+| lstrobe, ldone | bottom | m2 | input | trim_sar's strobe and done | |
+| cmp | bottom | m3 | output | trim_sar's cmp input | the latch's decision, held through the next precharge |
+| done | bottom | m2 | output | the chip | buffered by a kit cell |
+| vdd | top (two), west, east | m4 | supply | 1.62 to 1.98 V | every pin connected |
+| vss | west, east | m4 | ground | | both pins connected; the substrate ties to vss |
+
+## 4 Use
 
 The IP needs the SKY130 kit under PDK_ROOT, ngspice 45 with d_cosim, Icarus
 Verilog, tclsh, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts
@@ -436,7 +509,8 @@ are listed in the following table.
 | `make typ` | whole circuit at typical: convert, sfdr, settle and supply |
 | `make check` | tcltest cases, then `signoff run` on every configuration in signoff/ |
 | `make core` | draws ota_core, runs its configuration and redraws the layout picture |
-| `make layout` | draws all five analog blocks and their layout pictures |
+| `make layout` | draws the five analog blocks and the macro and their layout pictures |
+| `make wires` | the macro's extracted couplings (runs/couplings.txt) and benches/wires.inc |
 | `make corners SEEDS=20` | convert over SEEDS seeds at every corner, dnl over SEEDS at tt, every other bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make cal-sweep` | trim at one temperature extreme, hold at the other |
@@ -444,15 +518,14 @@ are listed in the following table.
 | `make flow` | trim_sar through the OpenROAD flow on sky130hd, slow and fast corners |
 | `make plots` | the datasheet's plots from a sign-off run (installs gnuplot-nox if missing) |
 
-`make check` is the test command that CI runs. It runs the six
-configurations side by side (decant-hold, decant-hold-core and one for each
-of boot_switch, flip_hold, latch and bias); on commit 3bbcb2f it took
-21 min 54 s of wall time and 148 min of CPU on 8 cores. .ci/run prints its
-own wall time, 20 min 31 s on a clean clone of commit e07e4d9 with an
-empty HOME, where every block configuration ended on SIGNOFF PASS and
-decant-hold on SIGNOFF OPEN with held_noise its only open row. The run targets write their figures, with the date and
-commit, to runs/. signoff is a tool the project
-needs and does not contain; only its last line SIGNOFF PASS is signed off.
+`make check` is the test command that CI runs. It runs the seven
+configurations side by side (decant-hold, decant_hold_analog,
+decant-hold-core and one for each of boot_switch, flip_hold, latch and
+bias). .ci/run prints its own wall time and the CPU minutes of its runs:
+35 min 14 s and 208 min on a clean clone of commit 464f98f with an empty
+HOME, on 8 cores. The run targets write their figures, with the date and
+commit, to runs/. signoff is a tool the project needs and does not
+contain; only its last line SIGNOFF PASS is signed off.
 
 The datasheet is doc/datasheet.rst. The design review is in
 doc/design_review.rst and the failures met while designing are in
