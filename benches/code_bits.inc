@@ -2,8 +2,8 @@
 * code_bits.inc  Trim code and half cell from bench sources
 * ======================================================================
 
-* One swept source carries the code, so that a dc sweep steps through all
-* 64 codes from each previous solution. Each bit source drives a kit buffer.
+* One swept source carries the code, so that one dc sweep steps through
+* all 64 codes. Each bit source drives a kit buffer.
 VCODE  code   0      dc 32
 RCODE  code   0      1meg
 BS5    s5     0      v={vdd}*floor(v(code)/32 + 1e-3)

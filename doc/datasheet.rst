@@ -578,9 +578,8 @@ reset release to done.
 
 The search was checked with offsets of -9, -5.7, 5.7 and 9 mV planted on the
 OTA input pair at tt. The largest held error at 0.4, 0.8 and 1.2 V is
-0.468 mV (``signoff sim signoff/decant-hold.toml planted --corner tt`` on
-commit 2931be0; the row did not run in run A, whose netlist lookup of the
-input pair failed on the macro).
+0.468 mV (the sign-off run of CI on commit 3cc81b9; the row did not run in
+run A, whose netlist lookup of the input pair failed on the macro).
 
 The trim step is a fixed fraction of VCM and not of the pair's gm, so a code
 found at one temperature holds at the other. Run C plants an offset of

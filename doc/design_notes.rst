@@ -428,10 +428,17 @@ an error.
 **The code sweep was the slowest block run.** Altering six bit sources and
 running op for each code took 0.5 s a code on the extracted core at tt. One
 swept source now carries the code and behavioural sources turn it into
-bits, so a dc sweep starts each code from the previous solution. The whole
-deck still took 47 s of CPU on the loaded machine, and 19 s with KLU as the
-matrix solver, with the same figures to the last digit. The switching hold
-took 25 s, and 20 s with KLU.
+bits, so that one dc sweep covers the codes. The whole deck still took 47 s
+of CPU on the loaded machine, and 19 s with KLU as the matrix solver, with
+the same figures to the last digit. The switching hold took 25 s, and 20 s
+with KLU. In the HSPICE compatibility mode that signoff runs ngspice in,
+every point of the sweep is still solved from scratch with gmin stepping,
+about 21 s a sample. Scratch copies of the deck with an event-driven probe
+on vdd (an adc_bridge that loads nothing), which makes each point start
+from the one before, and reltol 1e-6, which keeps such a start from
+stopping short (269 uV at the default, 0.10 uV at 1e-6), took 4.5 s and
+gave every model parameter within 0.1 uV over 4 corners and 20 seeds on
+commit 0e94eae. That change is not in the bench yet.
 
 **The model read 1.2% low at the ends of the trim range.** The held value
 takes the trim residual about 0.9% more strongly than beta, the ac share of

@@ -67,9 +67,9 @@ synthesised netlist. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V,
 signoff labels these figures "on the schematic", as it does every figure of
 a configuration of kind models, though each run's netlist holds the
 extraction (signoff/pending, view_label). The row with planted offsets
-failed to run in that run and is taken from `signoff sim
-signoff/decant-hold.toml planted --corner tt` on commit 2931be0, which
-mended it. The model's figures are in section 2.7.
+failed to run in that run and is taken from the sign-off run of CI on
+commit 3cc81b9, which mended it and repeats every other figure of the
+table. The model's figures are in section 2.7.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ of the trim (section 2.7).
 | Largest held error at 0.4, 0.8 and 1.2 V (mV) | tt | 0.273 | 0.240 |
 | | ff_cold | 0.210 | 0.248 |
 | SFDR at 61/128 of fs (dB) | ff_cold | 86.8 | 97.4 |
-| Largest held error with offsets planted (mV) | tt | 0.410 | 0.468 (2931be0) |
+| Largest held error with offsets planted (mV) | tt | 0.410 | 0.468 (CI of 3cc81b9) |
 | Model against transistors (mV) | tt | 0.211 | 0.070 |
 
 ### 2.2 Trim DAC
@@ -400,11 +400,11 @@ corner. Every figure in it is the model's.
 | Held error at 0.8 V after trim (mV) | ±1.5 | -0.408 to +0.121 | -0.361 to +0.216 | -0.329 to +0.184 | -0.474 to +0.105 |
 | Untrimmed held error at 0.8 V (mV) | | -6.91 to +3.85 | -6.82 to +3.70 | -6.84 to +3.88 | -7.03 to +4.03 |
 
-Every sample meets the stretch row's 0.75 mV as well. The model's seeds
-draw other offsets than the whole circuit's, because the block runs
-instance the devices in another order; `make model SEEDS=20` was not
-repeated apart from this sign-off run (its record, runs/model.txt, is of
-commit 99cee03).
+Every sample meets the stretch row's 0.75 mV as well. `make model
+SEEDS=20` on commit 3cc81b9 (runs/model.txt) gives the same figures sample
+for sample, and model_check 0.070 mV. The model's seeds draw other offsets
+than the whole circuit's, because the block runs instance the devices in
+another order.
 
 The model and the whole circuit (benches/cal_hold.sp with the code held by
 benches/code_hold.sv) hold the same nine codes at 0.4, 0.8 and 1.2 V in the
@@ -523,7 +523,11 @@ configurations side by side (decant-hold, decant_hold_analog,
 decant-hold-core and one for each of boot_switch, flip_hold, latch and
 bias). .ci/run prints its own wall time and the CPU minutes of its runs:
 35 min 14 s and 208 min on a clean clone of commit 464f98f with an empty
-HOME, on 8 cores. The run targets write their figures, with the date and
+HOME, on 8 cores, with one other simulation job beside it most of the time.
+The run of commit 3cc81b9, which shared the machine with `make model
+SEEDS=20` (about 60 CPU-minutes) throughout, took 50 min 05 s and 231 min,
+and ended with every configuration on SIGNOFF PASS but decant-hold, on
+SIGNOFF OPEN with held_noise its only open row. The run targets write their figures, with the date and
 commit, to runs/. signoff is a tool the project needs and does not
 contain; only its last line SIGNOFF PASS is signed off.
 
