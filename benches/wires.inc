@@ -2,7 +2,7 @@
 * wires.inc  Routing loads between the drawn blocks
 * ======================================================================
 
-* Written by layout/couplings.tcl (make wires) from the extraction of commit d7d40c1.
+* Written by layout/couplings.tcl (make wires) from the extraction of commit 0fd5b3c.
 * Each net's capacitance in the macro's flat extraction less the blocks'
 * own, for benches that instance the blocks of the hold path directly.
 CWA     a       0      16.08f

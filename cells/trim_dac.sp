@@ -106,8 +106,14 @@ XU1_02 d1    vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 
 * bit 0, 1 unit
 XU0_01 d0    vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* half step, two units in series
+* half step, five units in parallel over one in series: 0.82 of a unit at
+* tt, so that the held value rounds to its zero although the search decides
+* 0.3 to 0.4 of a unit below it (no pedestal, no level term while searching)
 XUH_01 dh1   vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH_03 dh1   vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH_04 dh1   vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH_05 dh1   vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH_06 dh1   vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUH_02 dh    vbpd  dh1   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference, 32 units into the output side of the first stage

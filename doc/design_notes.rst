@@ -475,11 +475,22 @@ In all 40 trials the latch's decision matched the sign of vout - VCM. At
 0.8 V the level term, mostly the x to vout coupling, gives -0.12 to
 -0.15 mV and the pedestal and the rest -0.02 to -0.11 mV. make corners
 SEEDS=20 on the macro shows the same skew: held errors at 0.8 V of -0.43
-to +0.09 mV at tt and -0.56 to +0.01 mV at ff_cold. A half cell of about
-0.85 LSB (one unit in series with six in parallel) instead of 0.5 would
-centre it at every corner; the estimate is from these runs, not simulated.
-Every held error stays within the stretch row's 0.75 mV, and the change is
-listed in signoff/pending.
+to +0.09 mV at tt and -0.56 to +0.01 mV at ff_cold.
+
+The half cell was therefore made 0.82 of a unit instead of 0.48. Its
+upper device became five units in parallel, over the one unit in series
+below it. The four new units take the place of the spare units beside bit
+0 in the array's centre row and of the two ring units at its ends, and
+they join dh1 and vbpd through two m3 lines across that row. A dc run of
+trim_dac alone at tt (scratch deck, 100 nA unit) gave 48.2 nA for the old
+half cell and 82.0 nA for the new one against 100.0 nA for bit 0. The
+convert bench over 6 seeds (signoff sim, samples 6, working tree of
+commit 0fd5b3c with the new cell) then held -0.22 to +0.23 mV at tt and
+-0.31 to +0.16 mV at ff_cold at 0.8 V, against -0.43 to +0.09 mV and
+-0.56 to +0.01 mV over 20 seeds with the old cell (make corners on commit
+142ecc2). The nominal parts moved from +0.04 to +0.23 mV at tt and from
+-0.03 to +0.16 mV at ff_cold, both at code 33, which is the 0.34 of an LSB
+that the cell added.
 
 8 Analog macro
 --------------

@@ -271,9 +271,13 @@ for {set index 0} {$index < 48} {incr index} {
     set cell($column,$row) $group
     set cell([expr {-$column}],[expr {-$row}]) $group
 }
+# The centre row holds bit 0 between the four upper units of the half step
+# (one unit in series with five in parallel), which take the place of the
+# centre row's spare and ring units.
 set cell(0,0)  0
-set cell(-1,0) dummy
-set cell(1,0)  dummy
+foreach column {-2 -1 1 2} {
+    set cell($column,0) hu
+}
 
 array set drain {5 d5 4 d4 3 d3 2 d2 1 d1 0 d0 r dr}
 
@@ -299,7 +303,7 @@ for {set row -17} {$row <= 17} {incr row} {
         place ota_core_unit $xu $yu
 
         # ring and spare units: source, drain and gate on the vdd ring
-        if {abs($row) == 17 || abs($column) == 2 || $cell($column,$row) eq "dummy"} {
+        if {![info exists cell($column,$row)]} {
             tie_to_ring $xu $yu source
             tie_to_ring $xu $yu drain
             rect li [expr {$xu - 0.5}] [expr {$yu + 0.555}] [expr {$xu + 0.5}] [expr {$yu + 1.2}]
@@ -309,7 +313,15 @@ for {set row -17} {$row <= 17} {incr row} {
         set group $cell($column,$row)
         via1 [expr {$xu + $track(vbpd)}] [expr {$yu + 0.64}]
         set nets [list vbpd]
-        if {$group ne "h"} {
+        if {$group eq "hu"} {
+            # upper unit of the half step in the centre row, onto dh1 and
+            # vbpd through the row's m3 lines
+            unit_drain $xu $yu dh1
+            tie_to_ring $xu $yu source
+            via2 [expr {$xu + $track(dh1)}] [expr {$yu - 0.18}]
+            via2 [expr {$xu + $track(vbpd)}] [expr {$yu + 0.64}]
+            continue
+        } elseif {$group ne "h"} {
             unit_drain $xu $yu $drain($group)
             tie_to_ring $xu $yu source
             lappend nets $drain($group)
@@ -343,6 +355,12 @@ foreach key [array names top] {
 }
 set xh [expr {$xa + $track(dh1)}]
 vwire m2 $xh [expr {$ya - $half_row * $pitch_y}] [expr {$ya + $half_row * $pitch_y}]
+
+# centre row: dh1 and vbpd on m3 across the five columns
+via2 $xh [expr {$ya - 0.18}]
+via2 [expr {$xa + $track(vbpd)}] [expr {$ya + 0.64}]
+hwire m3 [expr {$ya - 0.18}] [expr {$xa - 2 * $pitch_x + $track(dh1)}] [expr {$xa + 2 * $pitch_x + $track(dh1)}]
+hwire m3 [expr {$ya + 0.64}] [expr {$xa - 2 * $pitch_x + $track(vbpd)}] [expr {$xa + 2 * $pitch_x + $track(vbpd)}]
 
 # vdd along the right edge of the array
 for {set row -17} {$row <= 17} {incr row} {
