@@ -13,8 +13,8 @@ VCM    vcm    0      0.55
 XBON   vdrv 0 0 vdrv vdrv on  sky130_fd_sc_hd__buf_2
 XBOFF  0    0 0 vdrv vdrv off sky130_fd_sc_hd__buf_2
 
-XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
-XCORE  vdd 0 vcm out out vbp vbpd on off off off off off off ota_core
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd off off bias
+XCORE  vdd 0 vcm out out vbp vbpd on off off off off off off off ota_core
 CL     out    0      2p
 
 * ----------------------------------------------------------------------

@@ -66,17 +66,18 @@ proc command::plant {prefix offset_mv} {
 
 # A deck from a bench file: header, netlist, the bench with the project's
 # includes expanded and the netlist's cells dropped, the model lines given,
-# and the lines given placed ahead of the bench's first tran
-proc command::deck {bench header {models {}} {before_tran {}}} {
+# and the lines given placed ahead of the bench's first analysis line
+# (tran unless another is named)
+proc command::deck {bench header {models {}} {before_tran {}} {analysis tran}} {
     variable root
     set netlist [file normalize [env SIGNOFF_NETLIST]]
     set body [netlist::expand $bench [netlist::defined $netlist]]
     set body [string map [list {$ROOT} $root] $body]
     set body [flat_paths $body [slurp $netlist]]
     if {[llength $before_tran]} {
-        set at [regexp -line -indices -inline {^tran\s} $body]
+        set at [regexp -line -indices -inline "^$analysis\\s" $body]
         if {![llength $at]} {
-            error "$bench has no tran line"
+            error "$bench has no $analysis line"
         }
         set start [lindex $at 0 0]
         set body "[string range $body 0 [expr {$start - 1}]][join $before_tran \n]\n[string range $body $start end]"
@@ -115,8 +116,8 @@ proc command::flat_paths {body netlist} {
 proc command::code_model {dir code} {
     variable root
     set image [file join $dir code_$code.vvp]
-    exec iverilog -g2012 -P code_hold.CODE=$code -o $image \
-        [file join $root benches code_hold.sv]
+    exec iverilog -g2012 -s code_hold -P code_hold.CODE=$code -o $image \
+        [file join $root benches code_hold.sv] [file join $root rtl trim_sar.sv]
     return ".model trim_sar_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=0.2n"
 }
 

@@ -34,11 +34,16 @@ RIN    vins   vin    1k
 VRST   srst   0      pwl(0 {vdd} {tcal} {vdd} {tcal+te} 0)
 XDRST  srst 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__inv_2
 
+* pd high at reset release and through half the search, which must run
+* on regardless
+VPD    spd    0      pwl(0 0 {tcal+30u} 0 {tcal+30.1u} {vdd})
+XDPD   spd 0 0 vdrv vdrv pd sky130_fd_sc_hd__inv_2
+
 * ----------------------------------------------------------------------
 * Device under test, SAR input as the load
 * ----------------------------------------------------------------------
 
-XDUT   vdd 0 vin vcm ibias vout clk rst_n p1 p1e p1r p2 done decant_hold
+XDUT   vdd 0 vin vcm ibias vout clk rst_n p1 p1e p1r p2 pd done decant_hold
 CSAR   vout   0      2p
 
 * ----------------------------------------------------------------------

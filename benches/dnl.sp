@@ -22,13 +22,14 @@ CCM    vcm    0      10p
 * ----------------------------------------------------------------------
 
 .include benches/code_bits.inc
+XBOFF  0    0 0 vdrv vdrv off sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
 
-XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
-XCORE  vdd 0 vcm out out vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd off off bias
+XCORE  vdd 0 vcm out out vbp vbpd c5 c4 c3 c2 c1 c0 hf off ota_core
 CL     out    0      2p
 
 * sparse solver, twice as fast on the extracted core

@@ -22,7 +22,7 @@ VIN    vins   0      pwl(0 0.8 3u 0.8 3.01u 0.4 4u 0.4 4.01u 1.2)
 RIN    vins   vin    1k
 .include benches/phases.inc
 
-* mid-scale with the half cell on, strobe and done low, each through a
+* mid-scale with the half cell on, strobe, done and lpd low, each through a
 * kit inverter as trim_sar's cells would drive them
 VHIGH  shigh  0      0
 VLOW   slow   0      {vdd}
@@ -35,13 +35,14 @@ XD0    slow  0 0 vdrv vdrv l0      sky130_fd_sc_hd__inv_2
 XDH    shigh 0 0 vdrv vdrv lhalf   sky130_fd_sc_hd__inv_2
 XDS    slow  0 0 vdrv vdrv lstrobe sky130_fd_sc_hd__inv_2
 XDD    slow  0 0 vdrv vdrv ldone   sky130_fd_sc_hd__inv_2
+XDP    slow  0 0 vdrv vdrv lpd     sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------
 * Device under test, SAR input as the load
 * ----------------------------------------------------------------------
 
 XDUT   vdd 0 vin vcm ibias vout l5 l4 l3 l2 l1 l0 lhalf p1 p1e p1r p2
-+      lstrobe ldone cmp done decant_hold_analog
++      lstrobe ldone lpd lpd cmp done decant_hold_analog
 CSAR   vout   0      2p
 CCMP   cmp    0      5f
 CDONE  done   0      5f

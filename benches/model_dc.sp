@@ -11,8 +11,8 @@
 
 * Mismatch is drawn in netlist order, so the blocks come first and in the
 * same order as in model_step.sp, to draw the same devices at each seed.
-XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
-XCORE  vdd 0 vcm x oo vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd off off bias
+XCORE  vdd 0 vcm x oo vbp vbpd c5 c4 c3 c2 c1 c0 hf off ota_core
 XIN    vdd 0 vin a off boot_switch
 XHOLD  vdd 0 a x vout vcm off off on flip_hold
 

@@ -24,7 +24,7 @@ VIN    vins   0      sin(0.8 0.4 953.125k)
 RIN    vins   vin    1k
 
 * ----------------------------------------------------------------------
-* Phases, and the code held at mid-scale with the half cell off
+* Phases, and the code held at mid-scale with the half cell off, powered
 * ----------------------------------------------------------------------
 
 .include benches/phases.inc
@@ -36,15 +36,16 @@ XBC2   0    0 0 vdrv vdrv c2 sky130_fd_sc_hd__buf_2
 XBC1   0    0 0 vdrv vdrv c1 sky130_fd_sc_hd__buf_2
 XBC0   0    0 0 vdrv vdrv c0 sky130_fd_sc_hd__buf_2
 XBHF   0    0 0 vdrv vdrv hf sky130_fd_sc_hd__buf_2
+XBOFF  0    0 0 vdrv vdrv off sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------
 * Sampling path
 * ----------------------------------------------------------------------
 
-XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd off off bias
 XIN    vdd 0 vin a p1 boot_switch
 XHOLD  vdd 0 a x vout vcm p1r p1e p2 flip_hold
-XCORE  vdd 0 vcm x vout vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
+XCORE  vdd 0 vcm x vout vbp vbpd c5 c4 c3 c2 c1 c0 hf off ota_core
 CSAR   vout   0      2p
 
 .include benches/wires.inc

@@ -23,8 +23,8 @@ CCM    vcm    0      10p
 XBON   vdrv 0 0 vdrv vdrv on  sky130_fd_sc_hd__buf_2
 XBOFF  0    0 0 vdrv vdrv off sky130_fd_sc_hd__buf_2
 
-XBIAS  vdd 0 vcm ibias vbp vbpc vbpd bias
-XCORE  vdd 0 vcm x oo vbp vbpd on off off off off off off ota_core
+XBIAS  vdd 0 vcm ibias vbp vbpc vbpd off off bias
+XCORE  vdd 0 vcm x oo vbp vbpd on off off off off off off off ota_core
 XIN    vdd 0 vin a off boot_switch
 XHOLD  vdd 0 a x vout vcm off off on flip_hold
 VIN    vins   0      0.8

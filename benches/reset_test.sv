@@ -9,9 +9,9 @@ module reset_test;
     localparam int CYCLES = 300;
 
     logic       clk, rst_n, cmp;
-    logic       p1_in, p1e_in, p1r_in, p2_in;
+    logic       p1_in, p1e_in, p1r_in, p2_in, pd;
     logic [5:0] code;
-    logic       half, p1, p1e, p1r, p2, strobe, done;
+    logic       half, p1, p1e, p1r, p2, strobe, done, lpd, retain;
     int         unknown;
 
     trim_sar dut (
@@ -22,6 +22,7 @@ module reset_test;
         .p1e_in (p1e_in),
         .p1r_in (p1r_in),
         .p2_in  (p2_in),
+        .pd     (pd),
         .code   (code),
         .half   (half),
         .p1     (p1),
@@ -29,7 +30,9 @@ module reset_test;
         .p1r    (p1r),
         .p2     (p2),
         .strobe (strobe),
-        .done   (done)
+        .done   (done),
+        .lpd    (lpd),
+        .retain   (retain)
     );
 
     // ------------------------------------------------------------------
@@ -50,6 +53,7 @@ module reset_test;
         p1e_in = 1'b1;
         p1r_in = 1'b0;
         p2_in  = 1'b0;
+        pd     = 1'b1;
         rst_n  = 1'b1;
 
         repeat (2) @(posedge clk);
@@ -58,13 +62,25 @@ module reset_test;
         #100 rst_n = 1'b1;
     end
 
+    // pd is high from the start, through reset and the search, and is
+    // then toggled once done has risen. Its edges fall mid-cycle.
+    initial begin
+        wait (done === 1'b1);
+        repeat (20) @(posedge clk);
+        #200 pd = 1'b0;
+        repeat (20) @(posedge clk);
+        #200 pd = 1'b1;
+        repeat (20) @(posedge clk);
+        #200 pd = 1'b0;
+    end
+
     // ------------------------------------------------------------------
     // Count
     // ------------------------------------------------------------------
 
     // Outputs are read 1 ns after each edge, once the flops have settled
     initial begin
-        logic [12:0] outputs;
+        logic [14:0] outputs;
 
         unknown = 0;
         @(negedge rst_n);
@@ -72,7 +88,7 @@ module reset_test;
         repeat (2 * CYCLES) begin
             @(clk);
             #1;
-            outputs = {code, half, p1, p1e, p1r, p2, strobe, done};
+            outputs = {code, half, p1, p1e, p1r, p2, strobe, done, lpd, retain};
             foreach (outputs[i])
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     unknown++;

@@ -31,12 +31,14 @@ RIN    vins   vin    1k
 .include benches/phases.inc
 VRST   srst   0      {vdd}
 XDRST  srst 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__inv_2
+VPD    spd    0      {vdd}
+XDPD   spd 0 0 vdrv vdrv pd sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
 
-XDUT   vdd 0 vin vcm ibias vout clk rst_n p1 p1e p1r p2 done decant_hold
+XDUT   vdd 0 vin vcm ibias vout clk rst_n p1 p1e p1r p2 pd done decant_hold
 CSAR   vout   0      2p
 
 * ----------------------------------------------------------------------

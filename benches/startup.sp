@@ -27,11 +27,15 @@ RIN    vins   vin    1k
 VRST   srst   0      pwl(0 0 10u {vdd})
 XDRST  srst 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__inv_2
 
+* pd high through the ramp, released after it
+VPD    spd    0      pwl(0 0 12u 0 12.1u {vdd})
+XDPD   spd 0 0 vdrv vdrv pd sky130_fd_sc_hd__inv_2
+
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
 
-XDUT   vdd 0 vin vcm ibias vout clk rst_n p1 p1e p1r p2 done decant_hold
+XDUT   vdd 0 vin vcm ibias vout clk rst_n p1 p1e p1r p2 pd done decant_hold
 CSAR   vout   0      2p
 
 * ----------------------------------------------------------------------

@@ -2,22 +2,44 @@
 * bias.sp  Cascode bias mirror and replica-tracking trim bias
 * ======================================================================
 
-.subckt bias vdd vss vcm ibias vbp vbpc vbpd
+.subckt bias vdd vss vcm ibias vbp vbpc vbpd pd retain
+
+* ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+
+XPDN  pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDP  pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRTN  retainb retain  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRTP  retainb retain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* pin cut from the reference diode; lvt because its source sits a diode
+* above vss, with 0.8 V of gate drive at ss, 1.62 V, -40 C. The pin may
+* rise to vdd behind it while the reference stays on.
+XSI   ibias pdb   ibn   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSG   ibn   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vbp diode node to vdd, which turns off every tail and load that copies it
+XSP   vbpi  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------
 
 * reference diode, 10 uA from outside
-XMN0  ibias ibias vss   vss   sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.6 ps=20.6
+XMN0  ibn   ibn   vss   vss   sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.6 ps=20.6
 
 * ----------------------------------------------------------------------
 * vbp, low-voltage cascode diode
 * ----------------------------------------------------------------------
 
-XMN1  vbpi  ibias vss   vss   sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.6 ps=20.6
+XMN1  vbpi  ibn   vss   vss   sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.6 ps=20.6
 * diode that the OTA tail (4x), the replica tail (4x) and the second-stage load (10x) copy
 XMP0  pc    vbpi  vdd   vdd   sky130_fd_pr__pfet_01v8 w=10 l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6
 XMP0C vbpi  vbpc  pc    vdd   sky130_fd_pr__pfet_01v8 w=10 l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6
 
 * cascode gate, a quarter-size diode so MP0 keeps about one Vov across it
-XMN2  vbpc  ibias vss   vss   sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.6 ps=20.6
+XMN2  vbpc  ibn   vss   vss   sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.6 ps=20.6
 XMP2  vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.6 ps=5.6
 
 * The mirror copies the bias branch's noise tenfold into the second stage,
@@ -44,7 +66,7 @@ XRB   rb    ra    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=48 l=8 ad=13.9 as=13
 XRD   rb    rb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12.8 l=8 ad=3.71 as=3.71 pd=26.2 ps=26.2
 
 * sink of the unit gate diode, half the difference current
-XMN3  vbpd  rb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6.4 l=8 ad=1.86 as=1.86 pd=13.2 ps=13.2
+XMN3  vbpdx rb    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6.4 l=8 ad=1.86 as=1.86 pd=13.2 ps=13.2
 
 * ----------------------------------------------------------------------
 * dV, VCM/22 from a divider of equal res_high_po units
@@ -73,7 +95,10 @@ XDB17 dv16  dv17  vss   sky130_fd_pr__res_high_po w=1 l=20
 XDB18 dv17  dv18  vss   sky130_fd_pr__res_high_po w=1 l=20
 XDB19 dv18  dv19  vss   sky130_fd_pr__res_high_po w=1 l=20
 XDB20 dv19  dv20  vss   sky130_fd_pr__res_high_po w=1 l=20
-XDB21 dv20  vss   vss   sky130_fd_pr__res_high_po w=1 l=20
+XDB21 dv20  dfoot vss   sky130_fd_pr__res_high_po w=1 l=20
+
+* foot switch, 0.4% of the divider at tt, which the search trims with the rest
+XSD   dfoot pdb   vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------
 * vbpd, trim unit gate
@@ -81,29 +106,35 @@ XDB21 dv20  vss   vss   sky130_fd_pr__res_high_po w=1 l=20
 
 * 24 unit replicas share half the difference current, so Iu = gm1*dV/48 and
 * the trim step is dV/48, about 0.5 mV
-XMD01 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD02 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD03 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD04 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD05 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD06 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD07 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD08 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD09 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD10 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD11 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD12 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD13 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD14 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD15 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD16 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD17 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD18 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD19 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD20 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD21 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD22 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD23 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD24 vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD01 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD02 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD03 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD04 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD05 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD06 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD07 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD08 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD09 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD10 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD11 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD12 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD13 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD14 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD15 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD16 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD17 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD18 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD19 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD20 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD21 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD22 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD23 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD24 vbpdx vbpdx vdd   vdd   sky130_fd_pr__pfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The array's 16 pF of unit gates reach the diodes through XSV, which
+* retain opens before the array stops and closes after it restarts. The gates keep
+* their charge, so the drains' swing down on wake undoes their swing up on
+* entry. nfet because vbpd sits at 0.3 to 1 V, long for low leakage.
+XSV   vbpd  retainb vbpdx vss   sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

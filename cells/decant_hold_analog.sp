@@ -5,7 +5,7 @@
 .include cells/ota_core.sp
 
 .subckt decant_hold_analog vdd vss vin vcm ibias vout
-+ l5 l4 l3 l2 l1 l0 lhalf lp1 lp1e lp1r lp2 lstrobe ldone cmp done
++ l5 l4 l3 l2 l1 l0 lhalf lp1 lp1e lp1r lp2 lstrobe ldone lpd lretain cmp done
 
 * ----------------------------------------------------------------------
 * Kit buffers between the logic and every analog input
@@ -24,15 +24,17 @@ Xbp1r  lp1r    vss vss vdd vdd g1r    sky130_fd_sc_hd__buf_2
 Xbp2   lp2     vss vss vdd vdd g2     sky130_fd_sc_hd__buf_2
 Xbst   lstrobe vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 Xbdn   ldone   vss vss vdd vdd done   sky130_fd_sc_hd__buf_2
+Xbpd   lpd     vss vss vdd vdd sleep  sky130_fd_sc_hd__buf_2
+Xbrt   lretain   vss vss vdd vdd retain   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------
 * Analog blocks
 * ----------------------------------------------------------------------
 
-Xbias  vdd vss vcm ibias vbp vbpc vbpd bias
+Xbias  vdd vss vcm ibias vbp vbpc vbpd sleep retain bias
 Xin    vdd vss vin a g1 boot_switch
 Xhold  vdd vss a x vout vcm g1r g1e g2 flip_hold
-Xcore  vdd vss vcm x vout vbp vbpd c5 c4 c3 c2 c1 c0 hf ota_core
+Xcore  vdd vss vcm x vout vbp vbpd c5 c4 c3 c2 c1 c0 hf sleep ota_core
 
 * latch: cmp = 1 keeps the bit, so it asks whether vout still sits below VCM
 Xlatch vdd vss vcm vout strobe cmp latch

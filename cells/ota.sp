@@ -2,7 +2,7 @@
 * ota.sp  Two-stage Miller OTA with trim injection
 * ======================================================================
 
-.subckt ota vdd vss inp inn out vbp inj_a inj_b tail
+.subckt ota vdd vss inp inn out vbp inj_a inj_b tail pd
 
 * ----------------------------------------------------------------------
 * First stage
@@ -40,5 +40,12 @@ XM7   out   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=100 l=1 ad=29   as=2
 * lets the first-stage current noise through to vout flat to the output pole.
 XCC   cz    out   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRZ   inj_b cz    vss   sky130_fd_pr__res_high_po w=1 l=4
+
+* ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+
+* vout to vss once vbp has turned the load off, so that no node floats
+XPO   out   pd    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends ota

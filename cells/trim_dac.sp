@@ -2,7 +2,7 @@
 * trim_dac.sp  Six-bit current-steering offset trim
 * ======================================================================
 
-.subckt trim_dac vdd vss code5 code4 code3 code2 code1 code0 half vbpd inj_a inj_b
+.subckt trim_dac vdd vss code5 code4 code3 code2 code1 code0 half vbpd inj_a inj_b pd
 
 * ----------------------------------------------------------------------
 * Bit inverters
@@ -155,29 +155,42 @@ XUR_32 dr    vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 
 * ----------------------------------------------------------------------
 
 * lvt so the unit drains sit only about 0.5 V above inj_a at ss_cold
-XSA5   inj_a code5b d5    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA5   inj_t code5b d5    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD5   dump  code5  d5    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSA4   inj_a code4b d4    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA4   inj_t code4b d4    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD4   dump  code4  d4    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSA3   inj_a code3b d3    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA3   inj_t code3b d3    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD3   dump  code3  d3    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSA2   inj_a code2b d2    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA2   inj_t code2b d2    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD2   dump  code2  d2    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSA1   inj_a code1b d1    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA1   inj_t code1b d1    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD1   dump  code1  d1    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSA0   inj_a code0b d0    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA0   inj_t code0b d0    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD0   dump  code0  d0    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSAH   inj_a halfb dh    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSAH   inj_t halfb dh    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDH   dump  half  dh    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* always-on switch, so the reference drains see the same voltage as the bits
-XSR    inj_b vss   dr    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* on but in power-down, so the reference drains see the same voltage as the bits
+XSR    inj_b pd    dr    vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------
 * Dump
 * ----------------------------------------------------------------------
 
 * lvt diode, as the OTA load, holds the dump near inj_a
-XMD    dump  dump  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMD    dump  dump  dfoot vss   sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+* ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+
+XPDN   pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDP   pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* The array's two paths to vss open, so its units stop. Each drops under
+* 20 mV at the array's full 6.3 uA at ss, 1.62 V, -40 C; long for low
+* leakage with vdd across it.
+XCA    inj_t pdb   inj_a vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCD    dfoot pdb   vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends trim_dac

@@ -21,9 +21,10 @@ set_timing_derate -late  1.05
 # Ports
 # ----------------------------------------------------------------------
 
-# The inputs come from the analog top level, not from registers on this
-# clock tree, so their delays count from the ideal clk edge.
-set inputs [get_ports {rst_n cmp p1_in p1e_in p1r_in p2_in}]
+# The inputs come from the analog top level and the chip's power control,
+# not from registers on this clock tree, so their delays count from the
+# ideal clk edge.
+set inputs [get_ports {rst_n cmp p1_in p1e_in p1r_in p2_in pd}]
 
 set_input_delay  -clock clk -max 100 $inputs
 set_input_delay  -clock clk -min 0   $inputs

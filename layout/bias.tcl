@@ -39,7 +39,9 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 device bias_pair    $plvt {w 10 l 1 nf 2 guard 1 topc 1 botc 1}
 device bias_load    $nlvt {w 24 l 8 nf 1 guard 1 topc 1 botc 1}
 device bias_sink    $nlvt {w 6.4 l 8 nf 1 guard 1 topc 1 botc 1}
-device bias_mirror  $nfet {w 5 l 2 nf 2 guard 1 topc 1 botc 1}
+# The mirror's contact metal stops short of its top end, and its gate contacts
+# are narrowed, to leave room for the ibias landing and pin above MN0.
+device bias_mirror  $nfet {w 5 l 2 nf 2 guard 1 topc 1 botc 1 viadrn +80 viasrc +80 viagate 60}
 device bias_tail    $pfet {w 10 l 1 nf 4 guard 1 topc 1 botc 1}
 device bias_cascode $pfet {w 10 l 1 nf 2 guard 1 topc 1 botc 1}
 device bias_gate    $pfet {w 2.5 l 1 nf 1 guard 1 topc 1 botc 1}
@@ -49,6 +51,13 @@ device bias_cf      sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
 # The 0p35 generator takes any width, and w = 1 extracts as plain res_high_po.
 device bias_divider sky130_fd_pr__res_high_po_0p35 {w 1 l 20 guard 0}
 device bias_rf      sky130_fd_pr__res_high_po_0p35 {w 0.35 l 40 guard 0}
+
+# power-down switches and inverters
+device bias_inv_n   $nfet {w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0}
+device bias_inv_p   $pfet {w 0.84 l 0.15 nf 1 guard 1 topc 0 botc 1}
+device bias_cut     $nlvt {w 4 l 0.15 nf 1 guard 1 topc 1 botc 0}
+device bias_foot    $nfet {w 4 l 0.15 nf 1 guard 1 topc 0 botc 1}
+device bias_retain    $nfet {w 1 l 0.5 nf 1 guard 1 topc 1 botc 0}
 
 load bias -silent
 
@@ -61,6 +70,7 @@ set xdiode      11.5
 set ydiode      5.0
 set pitch_diode 2.31
 set xtrack      [expr {$xdiode + 1.6}]
+set xgates      [expr {$xdiode - 2.5}]
 set xspine      [expr {$xdiode + 10.715}]
 set ytop        [expr {$ydiode + 25 * $pitch_diode}]
 
@@ -103,6 +113,31 @@ set xriser 137.5
 set xvdd   122.0
 set xvddp  85.5
 
+# power-down: retain inverter and XSV beside the unit diodes, the rest beside
+# the mirror and under the divider's foot
+set xretain  27.0
+set ysv    6.0
+set ykpn   9.0
+set ykpp   12.6
+set xcut   120.0
+set ycut   38.5
+set xsg    123.0
+set ysg    37.5
+set xsp    121.8
+set ysp    44.6
+set xpd    130.0
+set ypdn   33.0
+set ypdp   37.0
+set xfoot  134.22
+set yfoot  26.0
+set ypins  -1.2
+set xretainpin  29.5
+set xpdpin 33.5
+set xpdb   127.5
+set xpdr   135.8
+set yibias 43.15
+set yibn   35.3
+
 # ----------------------------------------------------------------------
 # Unit diodes
 # ----------------------------------------------------------------------
@@ -129,10 +164,10 @@ for {set row 0} {$row <= 25} {incr row} {
     }
 
     rect m1 [expr {$xdiode - 10.26}] [expr {$yu + 0.1}] [expr {$xdiode - 9.7}] [expr {$yu + 0.755}]
-    via1 $xtrack [expr {$yu + 0.64}]
+    via1 $xgates [expr {$yu + 0.64}]
 }
 vwire m1 $xspine [expr {$ydiode - 1.155}] [expr {$ytop + 1.155}] 0.23
-vwire m2 $xtrack $yvbpd [expr {$ytop - $pitch_diode + 0.8}]
+vwire m2 $xgates $yvbpd [expr {$ytop - $pitch_diode + 0.8}]
 
 # ----------------------------------------------------------------------
 # vbpd sink
@@ -154,7 +189,7 @@ for {set i 0} {$i < 5} {incr i} {
     } else {
         via1 $xdrain [expr {$ys - 2.0}]
         vwire m2 $xdrain $yvbpd [expr {$ys - 2.0}]
-        hwire m2 $yvbpd $xtrack $xdrain
+        hwire m2 $yvbpd $xgates $xdrain
     }
 }
 for {set i 0} {$i <= 5} {incr i} {
@@ -275,8 +310,8 @@ hwire m2 [expr {$ypmos + 3.0}] [expr {$xtail - 3.15}] $xvddp
 # Reference mirror
 # ----------------------------------------------------------------------
 
-# XMN1, XMN0 and XMN2 between dummies, gates on ibias
-set roles {dummy vbpi ibias vbpc dummy}
+# XMN1, XMN0 and XMN2 between dummies, gates on ibn along the bottom
+set roles {dummy vbpi ibn vbpc dummy}
 for {set i 0} {$i < 5} {incr i} {
     set x [expr {$xmirror + ($i - 2) * 5.72}]
     set role [lindex $roles $i]
@@ -286,10 +321,10 @@ for {set i 0} {$i < 5} {incr i} {
     if {$role eq "dummy"} {
         via1 $xa $ymirror
         via1 $xb $ymirror
-        rect m1 [expr {$x - 2.405}] [expr {$ymirror + 2.3}] [expr {$x + 2.405}] [expr {$ymirror + 2.89}]
-    } elseif {$role eq "ibias"} {
-        rect m1 [expr {$x - 2.405}] [expr {$ymirror + 2.3}] [expr {$x - 2.125}] [expr {$ymirror + 2.89}]
-        rect m1 [expr {$x + 2.125}] [expr {$ymirror + 2.3}] [expr {$x + 2.405}] [expr {$ymirror + 2.89}]
+        rect m1 [expr {$x - 2.405}] [expr {$ymirror + 1.4}] [expr {$x + 2.405}] [expr {$ymirror + 2.89}]
+    } elseif {$role eq "ibn"} {
+        rect m1 [expr {$x - 2.405}] [expr {$ymirror - 2.89}] [expr {$x - 2.175}] [expr {$ymirror - 2.3}]
+        rect m1 [expr {$x + 2.175}] [expr {$ymirror - 2.89}] [expr {$x + 2.405}] [expr {$ymirror - 2.3}]
     } else {
         via1 $xa [expr {$ymirror - 1.2}]
         via1 $xb [expr {$ymirror - 1.2}]
@@ -308,8 +343,13 @@ for {set i 0} {$i <= 5} {incr i} {
     mcon $x $ymirror
     via1 $x $ymirror
 }
-rect m1 [expr {$xmirror - 5.72 - 2.125}] [expr {$ymirror + 2.66}] [expr {$xmirror + 5.72 + 2.125}] [expr {$ymirror + 2.89}]
+rect m1 [expr {$xmirror - 5.72 - 1.755}] [expr {$ymirror - 2.89}] [expr {$xmirror + 5.72 + 1.755}] [expr {$ymirror - 2.66}]
 hwire m2 $ymirror $xvss [expr {$xmirror + 2.5 * 5.72}]
+
+# ibias over MN0, from the macro's landing left of the pin across to XSI
+set xlanding [expr {$xmirror - 2.265}]
+vwire m1 $xlanding [expr {$ymirror + 2.3}] [expr {$yibias + 0.15}]
+vwire m1 $xmirror [expr {$ymirror + 2.66}] [expr {$yibias + 0.15}] 0.4
 
 hwire m2 $yvbpc $xgate [expr {$xmirror + 5.72}]
 hwire m3 $yvbpi $xright $xrf 0.4
@@ -339,7 +379,7 @@ vwire m4 $xtail $yvbp [expr {$ypmos - 5.32}] 0.6
 # ----------------------------------------------------------------------
 
 # XDT01 at position 12, XDB01 to XDB11 folded leftwards from it, XDB12 to
-# XDB21 rightwards, and a dummy unit at each end
+# XDB21 rightwards, and a dummy unit at each end. XDB21's top head is dfoot.
 set ytop_head    [expr {$ydiv + 11.0}]
 set ybottom_head [expr {$ydiv - 11.0}]
 for {set p 0} {$p <= 23} {incr p} {
@@ -352,7 +392,7 @@ proc join_heads {p y} {
 }
 for {set j 1} {$j <= 11} {incr j} {
     join_heads [expr {2 * $j - 1}] $ybottom_head
-    if {$j != 6} {
+    if {$j != 6 && $j != 11} {
         join_heads [expr {2 * $j}] $ytop_head
     }
 }
@@ -367,7 +407,7 @@ foreach x [list $xfrom $xto] {
 }
 hwire m2 $yjump $xfrom $xto
 
-# vss on both dummies and on the end of XDB21
+# vss on both dummies
 set ydrop [expr {$ybottom_head - 2.8}]
 foreach x [list $xdiv [expr {$xdiv + 46.0}]] {
     via1 $x $ytop_head
@@ -392,6 +432,148 @@ vwire m3 $xhigh $yvcm [expr {$ytop_head - 0.6}] 0.4
 hwire m3 $yvcm $xvcm $xhigh 0.4
 stack2 $xvcm [expr {$yp + 6.73}]
 vwire m3 $xvcm [expr {$yp + 6.73}] $yvcm 0.4
+
+# ----------------------------------------------------------------------
+# Power-down: retain inverter and vbpd switch
+# ----------------------------------------------------------------------
+
+proc tie_source {x y dy} {
+    rect li [expr {$x + 0.135}] [expr {$y + $dy}] [expr {$x + 0.8}] [expr {$y + $dy + 0.2}]
+}
+
+place bias_retain  $xretain $ysv
+place bias_inv_n $xretain $ykpn
+place bias_inv_p $xretain $ykpp
+tie_source $xretain $ykpn -0.385
+tie_source $xretain $ykpp 0.4
+
+# XSV: vbpdx from the diode line below, vbpd from the port above
+lassign [stripes $xretain 1 0.5] xsv_drain xsv_source
+vwire m1 $xsv_source $yvbpd [expr {$ysv - 0.5}] 0.23
+via1 $xsv_source $yvbpd
+vwire m1 $xsv_drain [expr {$yvbpd + 1.5}] [expr {$ysv - 0.5}] 0.23
+hwire m1 [expr {$yvbpd + 1.5}] [expr {$xretain - 2.3}] $xsv_drain
+via1 [expr {$xretain - 2.3}] [expr {$yvbpd + 1.5}]
+vwire m2 [expr {$xretain - 2.3}] [expr {$yvbpd + 1.5}] [expr {$ydiode + 12 * $pitch_diode}]
+hwire m2 [expr {$ydiode + 12 * $pitch_diode}] $xtrack [expr {$xretain - 2.3}]
+
+# retain on the joined gates, retainb from the drains to XSV's gate
+lassign [stripes $xretain 1 0.15] xretainb -
+vwire m1 $xretain [expr {$ykpn + 0.3}] [expr {$ykpp - 0.55}] 0.29
+via1_column $xretainb [expr {$ykpn + 0.055 - 0.21}]
+via1_column $xretainb [expr {$ykpp + 0.18}]
+vwire m1 $xretain [expr {$ysv + 0.6}] [expr {$ysv + 1.0}] 0.46
+via1 $xretain [expr {$ysv + 1.0}]
+vwire m2 $xretainb [expr {$ysv + 1.0}] [expr {$ykpp + 0.18}]
+
+hwire m1 [expr {$ykpn + 1.5}] $xretain $xretainpin
+stack2 $xretainpin [expr {$ykpn + 1.5}]
+vwire m3 $xretainpin $ypins [expr {$ykpn + 1.5}] 0.4
+via2 $xretainpin $ypins
+
+# bodies on the sink's guard ring, and the p-device's ring on the vdd spine
+rect li [expr {$xretain + 0.705}] [expr {$ysv + 1.1}] [expr {$xretain + 0.875}] [expr {$ykpn - 0.8}]
+rect li [expr {$xretain + 0.8}] [expr {$ys - 0.15}] [expr {$xc - 2 * 9.43 - 4.75}] [expr {$ys + 0.15}]
+mcon [expr {$xretain - 0.79}] $ykpp
+hwire m1 $ykpp $xspine [expr {$xretain - 0.79}]
+
+# ----------------------------------------------------------------------
+# Power-down: inverter, reference cut, vbpi pull-up and divider foot
+# ----------------------------------------------------------------------
+
+place bias_cut   $xcut $ycut
+place bias_inv_n $xsg $ysg
+place bias_inv_p $xsp $ysp
+place bias_inv_n $xpd $ypdn
+place bias_inv_p $xpd $ypdp
+place bias_foot  $xfoot $yfoot
+tie_source $xsg $ysg -0.385
+tie_source $xsp $ysp 0.4
+tie_source $xpd $ypdn -0.385
+tie_source $xpd $ypdp 0.4
+tie_source $xfoot $yfoot 1.8
+
+# XSI: ibias into the left column, ibn out of the right one to the mirror
+# gates and XSG
+lassign [stripes $xcut 1 0.15] xcut_drain xcut_source
+vwire m1 [expr {$xcut - 0.65}] [expr {$ycut - 0.5}] [expr {$yibias + 0.15}]
+hwire m1 [expr {$ycut - 0.5}] [expr {$xcut - 0.65}] $xcut_drain 0.3
+hwire m1 $yibias $xlanding [expr {$xcut - 0.65}] 0.3
+lassign [stripes $xsg 1 0.15] xsg_drain -
+vwire m1 $xcut_source $yibn [expr {$ycut - 2.0}] 0.23
+vwire m1 $xsg_drain $yibn [expr {$ysg - 0.2}] 0.23
+hwire m1 $yibn [expr {$xmirror + 4.3}] $xsg_drain 0.3
+vwire m1 [expr {$xmirror + 4.3}] $yibn [expr {$ymirror - 2.75}] 0.3
+
+# bodies through the mirror's guard ring
+rect li [expr {$xmirror + 2.5 * 5.72}] [expr {$ycut - 1.6}] [expr {$xcut - 0.79}] [expr {$ycut - 1.3}]
+rect li [expr {$xcut + 0.79}] [expr {$ysg + 0.5}] [expr {$xsg - 0.79}] [expr {$ysg + 0.8}]
+
+# XSP: vbpi up to its m3 run, source and ring on the vdd strap
+lassign [stripes $xsp 1 0.15] xsp_drain -
+via1_column $xsp_drain [expr {$ysp + 0.2}]
+vwire m2 $xsp_drain [expr {$ysp + 0.2}] $yvbpi
+via2 $xsp_drain $yvbpi
+set xvddtap [expr {$xsp + 0.5}]
+set yvddtap [expr {$ysp + 1.075}]
+mcon $xvddtap $yvddtap 0.3 0.085
+stack3 $xvddtap $yvddtap
+
+# inverter pd to pdb
+lassign [stripes $xpd 1 0.15] xinv_out -
+vwire m1 $xpd [expr {$ypdn + 0.3}] [expr {$ypdp - 0.55}] 0.29
+via1_column $xinv_out [expr {$ypdn - 0.155}]
+via1_column $xinv_out [expr {$ypdp + 0.18}]
+vwire m2 $xinv_out [expr {$ypdn - 0.155}] [expr {$ypdp + 0.18}]
+
+# pdb up a m3 riser to XSI and XSP, and down to XSD
+hwire m2 [expr {$ypdn + 2.0}] $xpdb $xinv_out
+via2 $xpdb [expr {$ypdn + 2.0}]
+set ypdb [expr {$yibias + 0.05}]
+vwire m3 $xpdb [expr {$yfoot - 3.0}] $ypdb 0.4
+via2 $xpdb $ypdb
+hwire m2 $ypdb $xcut $xpdb
+via1 $xcut $ypdb
+vwire m1 $xcut [expr {$ycut + 2.1}] $ypdb 0.29
+via1 $xsp $ypdb
+vwire m1 $xsp $ypdb [expr {$ysp - 0.5}] 0.29
+via2 $xpdb [expr {$yfoot - 3.0}]
+hwire m2 [expr {$yfoot - 3.0}] $xpdb $xfoot
+via1 $xfoot [expr {$yfoot - 3.0}]
+vwire m1 $xfoot [expr {$yfoot - 3.0}] [expr {$yfoot - 2.1}] 0.29
+
+# pd from its pin along the bottom edge, up a m3 riser to the inverter and XSG
+hwire m2 $ypins $xpdpin $xpdr
+via2 $xpdr $ypins
+vwire m3 $xpdr $ypins [expr {$ysg + 1.1}] 0.4
+via2 $xpdr [expr {$ypdn + 1.85}]
+hwire m2 [expr {$ypdn + 1.85}] [expr {$xpd + 2.5}] $xpdr
+via1 [expr {$xpd + 2.5}] [expr {$ypdn + 1.85}]
+hwire m1 [expr {$ypdn + 1.85}] $xpd [expr {$xpd + 2.5}]
+via2 $xpdr [expr {$ysg + 1.1}]
+hwire m2 [expr {$ysg + 1.1}] $xsg $xpdr
+via1 $xsg [expr {$ysg + 1.1}]
+vwire m1 $xsg [expr {$ysg + 0.3}] [expr {$ysg + 1.1}] 0.29
+
+# dfoot down a m3 riser from XDB21's top head to XSD's drain
+lassign [stripes $xfoot 1 0.15] xdfoot -
+set xdfoot [grid $xdfoot]
+stack2 $xdfoot $ytop_head
+vwire m3 $xdfoot [expr {$yfoot + 1.5}] $ytop_head 0.4
+via1_column $xdfoot [expr {$yfoot + 1.5}]
+via2 $xdfoot [expr {$yfoot + 1.5}]
+
+# vss to the riser, vdd down from the XSP tap
+foreach y [list $ypdn $yfoot] x [list $xpd $xfoot] {
+    mcon [expr {$x + 0.79}] $y
+    via1 [expr {$x + 0.79}] $y
+    hwire m2 $y [expr {$x + 0.79}] $xriser
+    via2 $xriser $y
+}
+mcon [expr {$xpd + 0.79}] $ypdp
+stack2 [expr {$xpd + 0.79}] $ypdp
+vwire m3 [expr {$xpd + 0.79}] $ypdp $yvddtap 0.4
+hwire m3 $yvddtap $xvddtap [expr {$xpd + 0.79}] 0.4
 
 # ----------------------------------------------------------------------
 # Supplies
@@ -429,6 +611,8 @@ pin ibias m1 $xmirror [expr {$ymirror + 2.775}]
 pin vbp   m4 [expr {$xtail + 10.0}] $yvbp
 pin vbpc  m2 [expr {$xmirror - 8.0}] $yvbpc
 pin vbpd  m2 $xtrack [expr {$ydiode + 12 * $pitch_diode}]
+pin pd    m2 $xpdpin $ypins
+pin retain  m2 $xretainpin $ypins
 
 pin rtail m2 [expr {$xtail + 2.0}] $yp
 pin ra    m3 $xra [expr {$yl + 16.0}]

@@ -159,7 +159,9 @@ set x_p1r    [expr {$x_p1e + 2.3}]
 
 lassign [at_l 3.6 6.5]    x_strobe y_clock
 lassign [at_l 13.025 1.2] x_cmp y_cmp
-set x_done 212.0
+set x_pd   [expr {$xo + 86.925}]
+set x_done 220.0
+set x_keep 222.3
 
 set logic {}
 foreach {name net output_x} [list \
@@ -175,14 +177,16 @@ foreach {name net output_x} [list \
         c1   l1      [expr {$xo + 70.925}] \
         c0   l0      [expr {$xo + 74.925}] \
         hf   lhalf   [expr {$xo + 78.925}] \
-        done ldone   $x_done] {
+        pd   lpd     $x_pd \
+        done ldone   $x_done \
+        retain lretain   $x_keep] {
     lassign [buffer $name $output_x] xa xx y
     vwire m2 $xa 0 $y 0.3
     lappend logic $net $xa
     set out($name) [list $xx $y]
 }
 set row_left  [expr {$x_p1e - 1.69 - 1.0}]
-set row_right [expr {$x_done + 2.0}]
+set row_right [expr {$x_keep + 2.0}]
 
 # rails across the gaps between buffers
 hwire m1 $row_y [expr {$row_left + 1.0}] [expr {$row_right - 1.0}] 0.48
@@ -435,7 +439,12 @@ via3 $xg $y_vss
 # OTA core
 # ----------------------------------------------------------------------
 
-# code bits straight up from their buffers
+# code bits straight up from their buffers; pd onto the core's own stack
+lassign $out(pd) xx yy
+lassign [at_o 0 8.3] - yc
+vwire m2 $xx $yy 7.5 0.3
+via2 $xx 7.5
+vwire m3 $xx 7.5 $yc 0.3
 foreach name {c5 c4 c3 c2 c1 c0 hf} {
     lassign $out($name) xx yy
     lassign [at_o 0 7.95] - yc
@@ -507,6 +516,23 @@ rect m4 {*}[at_b 26.0 62.5] [lindex [at_b 34.0 0] 0] [lindex $top_strap 1]
 rect m3 {*}[at_b 86.5 0.0] [lindex [at_b 87.5 0] 0] [lindex $vss_strap 0]
 rect m3 [lindex [at_b 86.5 0] 0] [lindex $vss_strap 0] [lindex [at_b 87.5 0] 0] [lindex [at_b 0 1.0] 1]
 cut via3 [lindex [at_b 86.6 0] 0] [expr {$y_vss - 0.4}] [lindex [at_b 87.4 0] 0] [expr {$y_vss + 0.4}]
+
+# pd and retain east under the OTA to the bias block's bottom edge
+set y_pd_run   16.0
+set y_keep_run 18.0
+lassign [at_b 33.5 -1.2] x_pdb y_pdb
+lassign [at_b 29.5 -1.2] x_keepb -
+lassign $out(pd) xx yy
+via2 $xx $y_pd_run
+hwire m2 $y_pd_run $xx $x_pdb 0.3
+vwire m2 $x_pdb $y_pd_run $y_pdb 0.3
+lassign $out(retain) xx yy
+vwire m2 $xx $yy 7.5 0.3
+via2 $xx 7.5
+vwire m3 $xx 7.5 $y_keep_run 0.3
+via2 $xx $y_keep_run
+hwire m2 $y_keep_run $xx $x_keepb 0.3
+vwire m2 $x_keepb $y_keep_run $y_pdb 0.3
 
 # ----------------------------------------------------------------------
 # Corners of the abstract

@@ -41,6 +41,7 @@ device ota_core_steer  $plvt {w 1 l 0.35 nf 2 guard 1 topc 1 botc 1}
 device ota_core_invp   $pfet {w 0.84 l 0.15 nf 1 guard 1 topc 1 botc 1}
 device ota_core_invn   $nfet {w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 1}
 device ota_core_dump   $nlvt {w 1.2 l 2 nf 1 guard 1 topc 1 botc 1}
+device ota_core_cut    $nfet {w 4 l 0.5 nf 1 guard 1 topc 1 botc 1}
 device ota_core_cc     sky130_fd_pr__cap_mim_m3_1 {w 31 l 31}
 
 # The 0p35 generator takes any width, and w = 1 extracts as plain res_high_po.
@@ -85,8 +86,18 @@ set yinvn 3.0
 set xdump [expr {$xs - 5.0}]
 set xedge [expr {$xa + 2.5 * $pitch_x}]
 
+# power-down inverter, cut switches and XPO
+set xpd   [expr {$xs + 32.0}]
+set xca   [expr {$xtrim + 0.395}]
+set xcd   [expr {$xdump + 1.54}]
+set ycut  5.5
+set xpo   [expr {$xo - 18.4}]
+set ypd   8.3
+set ypdb  9.0
+set ylink 10.0
+
 # trim buses below the steering switches
-set ybus(inj_a) 12.0
+set ybus(inj_t) 12.0
 set ybus(dump)  11.0
 set ybus(inj_b) 10.0
 
@@ -201,12 +212,10 @@ via2 $xtail $yp
 via2 $xtail [expr {$yq + 3.0}]
 vwire m3 $xtail $yp [expr {$yq + 3.0}] 0.4
 
-# inj_a between pair, mirror and trim
+# inj_a between pair and mirror
 via2 $xinja [expr {$yp + 1.5}]
 via2 $xinja [expr {$ym + 0.9}]
 vwire m3 $xinja [expr {$ym + 0.9}] [expr {$yp + 1.5}] 0.4
-via2 $xtrim [expr {$ym + 0.9}]
-vwire m3 $xtrim $ybus(inj_a) [expr {$ym + 0.9}] 0.4
 
 # inj_b between pair, mirror, trim reference and Rz
 via2 $xinjb [expr {$yp - 1.5}]
@@ -376,6 +385,25 @@ foreach row {-17 0 17} {
 # Steering switches, inverters and dump
 # ----------------------------------------------------------------------
 
+# Inverter under column x, its input on the right gate line up to y_in,
+# its output on the left one up to y_out
+proc inverter {x y_in y_out} {
+    global yinvp yinvn
+    set xi [expr {$x + 0.32}]
+    place ota_core_invp $xi $yinvp
+    place ota_core_invn $xi $yinvn
+    vwire m1 $xi [expr {$yinvp + 0.7}] $y_in 0.2
+    vwire m1 $xi [expr {$yinvn + 0.5}] [expr {$yinvp - 0.7}] 0.2
+    vwire m1 [expr {$x - 0.32}] [expr {$yinvn - 0.15}] $y_out 0.2
+    rect m1 [expr {$xi - 0.145}] [expr {$yinvn - 0.7}] [expr {$xi + 0.145}] [expr {$yinvn - 0.37}]
+    foreach y [list $yinvp $yinvn] {
+        rect m1 [expr {$x - 0.42}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        rect li [expr {$xi + 0.135}] [expr {$y - 0.15}] [expr {$xi + 0.875}] [expr {$y + 0.15}]
+        mcon [expr {$xi + 0.79}] $y
+        via1 [expr {$xi + 0.79}] $y
+    }
+}
+
 set bits {5 4 3 2 1 0 h r}
 set ports {code5 code4 code3 code2 code1 code0 half}
 set j 0
@@ -394,7 +422,7 @@ foreach bit $bits {
     via2 $x $ybus($net)
     lappend reach($net) $x
 
-    set left [expr {$bit eq "r" ? "inj_b" : "inj_a"}]
+    set left [expr {$bit eq "r" ? "inj_b" : "inj_t"}]
     via1 [expr {$x - 0.64}] [expr {$yst - 0.2}]
     vwire m2 [expr {$x - 0.64}] [expr {$yst - 0.2}] $ybus($left)
     via2 [expr {$x - 0.64}] $ybus($left)
@@ -407,8 +435,7 @@ foreach bit $bits {
         rect m1 [expr {$x + 0.40}] [expr {$yst + 0.705}] [expr {$x + 0.755}] [expr {$yst + 0.935}]
         rect m1 [expr {$x + 0.525}] [expr {$yst + 0.45}] [expr {$x + 0.755}] [expr {$yst + 0.935}]
         rect m1 [expr {$x + 0.165}] [expr {$yst - 1.0}] [expr {$x + 0.475}] [expr {$yst - 0.705}]
-        vwire m1 [expr {$x - 0.32}] [expr {$yst - 0.75}] $yinvn 0.2
-        via1 [expr {$x - 0.32}] $yinvn
+        vwire m1 [expr {$x - 0.32}] [expr {$yst - 0.75}] $ylink 0.2
         incr j
         continue
     }
@@ -418,46 +445,84 @@ foreach bit $bits {
     lappend reach(dump) [expr {$x + 0.64}]
 
     # inverter below, code on the right gate line, its inverse on the left
-    set xi [expr {$x + 0.32}]
-    place ota_core_invp $xi $yinvp
-    place ota_core_invn $xi $yinvn
-    vwire m1 [expr {$x + 0.32}] [expr {$yinvp + 0.7}] [expr {$yst - 0.75}] 0.2
-    vwire m1 [expr {$x + 0.32}] [expr {$yinvn + 0.5}] [expr {$yinvp - 0.7}] 0.2
-    vwire m1 [expr {$x - 0.32}] [expr {$yinvn - 0.15}] [expr {$yst - 0.75}] 0.2
-    rect m1 [expr {$xi - 0.145}] [expr {$yinvn - 0.7}] [expr {$xi + 0.145}] [expr {$yinvn - 0.37}]
-    foreach y [list $yinvp $yinvn] {
-        rect m1 [expr {$x - 0.42}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        rect li [expr {$xi + 0.135}] [expr {$y - 0.15}] [expr {$xi + 0.875}] [expr {$y + 0.15}]
-        mcon [expr {$xi + 0.79}] $y
-        via1 [expr {$xi + 0.79}] $y
-    }
+    inverter $x [expr {$yst - 0.75}] [expr {$yst - 0.75}]
     pin [lindex $ports $j] m1 [expr {$x + 0.32}] [expr {$yinvp + 1.2}]
     incr j
 }
 set xlast [expr {$xs + 28.0}]
 rect nwell [expr {$xs - 1.6}] [expr {$yst - 1.6}] [expr {$xlast + 1.6}] [expr {$yst + 1.6}]
-rect nwell [expr {$xs - 0.8}] [expr {$yinvp - 1.55}] [expr {$xs + 25.45}] [expr {$yinvp + 1.55}]
+rect nwell [expr {$xs - 0.8}] [expr {$yinvp - 1.55}] [expr {$xpd + 1.45}] [expr {$yinvp + 1.55}]
 hwire m1 [expr {$yst + 1.33}] [expr {$xs - 0.5}] $xedge 0.23
 via1 $xedge [expr {$yst + 1.33}]
 via2 $xedge [expr {$yst + 1.33}]
 
-# dump diode
+# dump diode, its source down to XCD as dfoot
 place ota_core_dump $xdump $yst
 via1 [expr {$xdump - 1.145}] [expr {$yst - 0.2}]
 vwire m2 [expr {$xdump - 1.145}] [expr {$yst - 0.2}] $ybus(dump)
 via2 [expr {$xdump - 1.145}] $ybus(dump)
 lappend reach(dump) [expr {$xdump - 1.145}]
 rect m1 [expr {$xdump - 1.26}] [expr {$yst + 0.4}] [expr {$xdump - 0.5}] [expr {$yst + 0.99}]
-rect li [expr {$xdump + 1.06}] [expr {$yst - 0.4}] [expr {$xdump + 1.8}] [expr {$yst + 0.4}]
+via1 [expr {$xdump + 1.145}] [expr {$yst - 0.2}]
+vwire m2 [expr {$xdump + 1.145}] [expr {$ycut + 1.0}] [expr {$yst - 0.2}]
 mcon [expr {$xdump + 1.715}] $yst
 via1 [expr {$xdump + 1.715}] $yst
 vwire m2 [expr {$xdump + 1.715}] $yinvn $yst
 
 # ----------------------------------------------------------------------
+# Power-down
+# ----------------------------------------------------------------------
+
+# pd inverter one column right of the reference switch, pd on to its gate
+inverter $xpd $ylink $ypdb
+hwire m1 $ylink [expr {$xlast - 0.32}] [expr {$xpd + 0.32}] 0.26
+
+# XCA from inj_a (left) to inj_t (right), XCD from dfoot (left) to vss,
+# bodies joined along the lower ring edges
+place ota_core_cut $xca $ycut
+place ota_core_cut $xcd $ycut
+via1 [expr {$xca - 0.395}] [expr {$ycut + 1.0}]
+vwire m2 [expr {$xca - 0.395}] [expr {$ycut + 1.0}] [expr {$ym + 0.9}]
+via1 [expr {$xca + 0.395}] [expr {$ycut + 1.0}]
+vwire m2 [expr {$xca + 0.395}] [expr {$ycut + 1.0}] $ybus(inj_t)
+via2 [expr {$xca + 0.395}] $ybus(inj_t)
+lappend reach(inj_t) [expr {$xca + 0.395}]
+via1 [expr {$xcd - 0.395}] [expr {$ycut + 1.0}]
+rect li [expr {$xcd + 0.31}] [expr {$ycut - 0.15}] [expr {$xcd + 1.05}] [expr {$ycut + 0.15}]
+rect li [expr {$xca + 0.9}] [expr {$ycut - 2.87}] [expr {$xcd - 0.9}] [expr {$ycut - 2.7}]
+mcon [expr {$xdump + 1.715}] [expr {$ycut - 2.785}] 0.3 0.085
+via1 [expr {$xdump + 1.715}] [expr {$ycut - 2.785}]
+
+# pdb on m3 under the trim buses, down to both cut gates
+via1 [expr {$xpd - 0.32}] $ypdb
+via2 [expr {$xpd - 0.32}] $ypdb
+hwire m3 $ypdb [expr {$xcd + 1.06}] [expr {$xpd - 0.32}] 0.4
+via2 [expr {$xcd + 1.06}] $ypdb
+via1 [expr {$xcd + 1.06}] $ypdb
+hwire m1 $ypdb $xca [expr {$xcd + 1.06}]
+foreach x [list $xca $xcd] {
+    vwire m1 $x [expr {$ycut + 2.2}] $ypdb 0.26
+}
+
+# XPO from out to vss beside M6, pd to its gate on m4 along the bottom
+place ota_core_invn $xpo $y6
+rect m1 [expr {$xpo - 0.74}] [expr {$y6 - 0.15}] [expr {$xpo - 0.22}] [expr {$y6 + 0.15}]
+via1 [expr {$xpo - 0.64}] $y6
+vwire m2 [expr {$xpo - 0.64}] $y6 [expr {$y6 + 1.5}]
+rect m1 [expr {$xpo - 0.145}] [expr {$y6 - 0.7}] [expr {$xpo + 0.145}] [expr {$y6 - 0.37}]
+rect li [expr {$xpo + 0.135}] [expr {$y6 - 0.15}] [expr {$xpo + 0.875}] [expr {$y6 + 0.15}]
+mcon [expr {$xpo + 0.79}] $y6
+via1 [expr {$xpo + 0.79}] $y6
+hwire m2 $y6 [expr {$xpo + 0.79}] $xvss
+vwire m1 $xpo [expr {$y6 + 0.5}] $ypd 0.26
+stack $xpo $ypd
+stack [expr {$xpd + 0.32}] $ypd
+hwire m4 $ypd $xpo [expr {$xpd + 0.32}] 0.4
+
+# ----------------------------------------------------------------------
 # Trim buses and supplies
 # ----------------------------------------------------------------------
 
-lappend reach(inj_a) $xtrim
 lappend reach(inj_b) $xinjb
 foreach net [array names reach] {
     set ends [lsort -real $reach($net)]
@@ -492,6 +557,7 @@ pin inn   m1 [expr {$xo - 18.5}] [expr {$yp + 6.73}]
 pin out   m3 $xout [expr {$ycc - 20.0}]
 pin vbp   m1 $xo [expr {$yq + 5.32}]
 pin vbpd  m3 [expr {$xa - $pitch_x + $track(vbpd)}] $ybus(vbpd)
+pin pd    m1 [expr {$xpd + 0.32}] [expr {$yinvp + 1.2}]
 
 # ----------------------------------------------------------------------
 # GDS

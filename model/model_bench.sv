@@ -51,6 +51,7 @@ module model_bench;
         .p1e_in (p1e_in),
         .p1r_in (p1r_in),
         .p2_in  (p2_in),
+        .pd     (1'b0),
         .code   (search_code),
         .half   (search_half),
         .p1     (p1),
@@ -58,7 +59,8 @@ module model_bench;
         .p1r    (p1r),
         .p2     (p2),
         .strobe (strobe),
-        .done   (done)
+        .done   (done),
+        .lpd    ()
     );
 
     // a forced code bypasses the search, as code_hold does in ngspice

@@ -28,29 +28,34 @@ module gl_compare;
     logic p1e_in = 1'b0;
     logic p1r_in = 1'b0;
     logic p2_in  = 1'b0;
+    logic pd     = 1'b0;
 
     wire [5:0] code_rtl, code_gl;
-    wire       half_rtl, p1_rtl, p1e_rtl, p1r_rtl, p2_rtl, strobe_rtl, done_rtl;
-    wire       half_gl,  p1_gl,  p1e_gl,  p1r_gl,  p2_gl,  strobe_gl,  done_gl;
+    wire       half_rtl, p1_rtl, p1e_rtl, p1r_rtl, p2_rtl, strobe_rtl, done_rtl, lpd_rtl, retain_rtl;
+    wire       half_gl,  p1_gl,  p1e_gl,  p1r_gl,  p2_gl,  strobe_gl,  done_gl,  lpd_gl,  retain_gl;
 
     trim_sar rtl (
         .clk(clk), .rst_n(rst_n), .cmp(cmp),
-        .p1_in(p1_in), .p1e_in(p1e_in), .p1r_in(p1r_in), .p2_in(p2_in),
+        .p1_in(p1_in), .p1e_in(p1e_in), .p1r_in(p1r_in), .p2_in(p2_in), .pd(pd),
         .code(code_rtl), .half(half_rtl), .p1(p1_rtl), .p1e(p1e_rtl),
-        .p1r(p1r_rtl), .p2(p2_rtl), .strobe(strobe_rtl), .done(done_rtl)
+        .p1r(p1r_rtl), .p2(p2_rtl), .strobe(strobe_rtl), .done(done_rtl),
+        .lpd(lpd_rtl),
+        .retain(retain_rtl)
     );
 
     trim_sar_gl gl (
         .clk(clk), .rst_n(rst_n), .cmp(cmp),
-        .p1_in(p1_in), .p1e_in(p1e_in), .p1r_in(p1r_in), .p2_in(p2_in),
+        .p1_in(p1_in), .p1e_in(p1e_in), .p1r_in(p1r_in), .p2_in(p2_in), .pd(pd),
         .code(code_gl), .half(half_gl), .p1(p1_gl), .p1e(p1e_gl),
-        .p1r(p1r_gl), .p2(p2_gl), .strobe(strobe_gl), .done(done_gl)
+        .p1r(p1r_gl), .p2(p2_gl), .strobe(strobe_gl), .done(done_gl),
+        .lpd(lpd_gl),
+        .retain(retain_gl)
     );
 
-    wire [12:0] out_rtl = {code_rtl, half_rtl, p1_rtl, p1e_rtl, p1r_rtl,
-                           p2_rtl, strobe_rtl, done_rtl};
-    wire [12:0] out_gl  = {code_gl, half_gl, p1_gl, p1e_gl, p1r_gl,
-                           p2_gl, strobe_gl, done_gl};
+    wire [14:0] out_rtl = {code_rtl, half_rtl, p1_rtl, p1e_rtl, p1r_rtl,
+                           p2_rtl, strobe_rtl, done_rtl, lpd_rtl, retain_rtl};
+    wire [14:0] out_gl  = {code_gl, half_gl, p1_gl, p1e_gl, p1r_gl,
+                           p2_gl, strobe_gl, done_gl, lpd_gl, retain_gl};
 
     // ------------------------------------------------------------------
     // Comparison
@@ -115,6 +120,30 @@ module gl_compare;
         return 20 + {$random(seed)} % 210 + 250 * ({$random(seed)} % 2);
     endfunction
 
+    // pd toggles at a random point after one to eight rising edges, so it
+    // is high at about half of the releases, searches, done edges and
+    // resets. Time in power-down and resets during it are counted.
+    int powered_down = 0;
+    int pd_resets    = 0;
+
+    initial begin
+        @(posedge clk);
+        forever begin
+            repeat (1 + {$random(seed)} % 8) @(posedge clk);
+            #(mid_cycle());
+            pd = !pd;
+        end
+    end
+
+    always @(posedge clk)
+        if (lpd_rtl === 1'b1)
+            powered_down++;
+
+    // done_q still holds its old value when the negedge is seen
+    always @(negedge rst_n)
+        if (pd === 1'b1 && rtl.done_q === 1'b1)
+            pd_resets++;
+
     // rst_n falls at a random point and rises after one to four rising edges
     task automatic reset();
         @(posedge clk);
@@ -168,6 +197,8 @@ module gl_compare;
         repeat (4) @(posedge clk);
         $display("gl_compare: seed %0d, %0d searches, %0d checks, %0d mismatches, %0d unknown",
                  start, searches, checks, mismatches, unknowns);
+        $display("gl_compare: %0d cycles with lpd high, %0d resets during lpd",
+                 powered_down, pd_resets);
         if (mismatches == 0 && unknowns == 0 && searches == SEARCHES)
             $display("gl_compare: PASS");
         else
