@@ -10,7 +10,7 @@ BENCHES  := convert sfdr nyquist settle supply startup ota dnl switch latch bias
 BLOCKS   := ota_core boot_switch flip_hold latch bias decant_hold_analog
 RUNS     := runs
 
-.PHONY: all build typ test check corners crossings cal-sweep model clean
+.PHONY: all build typ test check corners crossings cal-sweep model power-down clean
 
 all: build
 
@@ -102,6 +102,17 @@ crossings: build
 	        signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner 2>&1 | tee -a $$record; \
 	    done; \
 	done
+
+# The held vbpd's drift over 2 ms of power-down at every corner and at ff,
+# 1.98 V, 125 C, and the wake bench at that corner too
+power-down: build
+	mkdir -p $(RUNS)
+	record=$(RUNS)/power-down.txt; \
+	$(call record_head,$@) > $$record; \
+	signoff sim sweeps/power-down.toml droop --corner tt,ss_hot,ss_cold,ff_cold,ff_hv_hot \
+	    --out build/power-down/droop 2>&1 | tee -a $$record; \
+	signoff sim sweeps/power-down.toml wake --corner ff_hv_hot \
+	    --out build/power-down/wake 2>&1 | tee -a $$record
 
 # Trim at one temperature extreme and hold at the other, at ss and ff
 cal-sweep: build
