@@ -112,6 +112,7 @@ module logic_bench;
         .strobe (strobe),
         .code   (code),
         .half   (half),
+        .pd     (lpd),
         .vout   (vout),
         .cmp    (cmp)
     );

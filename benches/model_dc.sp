@@ -55,6 +55,13 @@ VI     oo     vout   dc 0 ac 0
 * sparse solver, twice as fast on the extracted core
 .option klu
 
+* An event-driven probe on vdd, which loads nothing, makes each point of
+* the dc sweep start from the one before instead of from gmin stepping;
+* reltol 1e-6 keeps such a start from stopping short.
+APROBE [vdd] [probe] probe_bridge
+.model probe_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
+.option reltol=1e-6
+
 .control
 set num_threads=1
 save v(x) v(vcm) v(oo) v(vout) v(vdd)

@@ -13,12 +13,12 @@ namespace eval model {
 # ----------------------------------------------------------------------
 
 # Static hold over the codes and output levels, the hold block switching
-# at codes 32, 0 and 63 and the latch alone, each at the sample's corner
-# and seed
+# at codes 32, 0 and 63, its wake from power-down and the latch alone,
+# each at the sample's corner and seed
 proc model::block_logs {dir} {
     set header [command::header]
     set decks [dict create]
-    foreach name {model_dc model_step model_latch} {
+    foreach name {model_dc model_step model_wake model_latch} {
         dict set decks $name [command::deck benches/$name.sp $header]
     }
     foreach code {0 63} {
@@ -49,6 +49,31 @@ proc model::labelled {log label} {
     return $value
 }
 
+# Time in us from lpd falling (8.251 us in model_wake) to the first held
+# value from which every one is within 1.5 mV of the last
+proc model::wake_time {log} {
+    set reads {}
+    foreach {line time error} [regexp -all -line -inline {^read (\S+) error_mv (\S+)\s*$} $log] {
+        if {![string is double -strict $time] || ![string is double -strict $error]} {
+            error "model_wake: unreadable held value: $line"
+        }
+        lappend reads $time $error
+    }
+    if {[llength $reads] != 18} {
+        error "model_wake: [expr {[llength $reads] / 2}] held values, not 9"
+    }
+    set last [lindex $reads end]
+    set settled ""
+    foreach {time error} $reads {
+        if {abs($error - $last) > 1.5} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $time
+        }
+    }
+    return [expr {($settled - 8.251e-6) * 1e6}]
+}
+
 # ----------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------
@@ -76,6 +101,7 @@ proc model::held_span {logs} {
 #              include the bias's memory of earlier samples
 #   pedestal   the rest of the held error at 0.8 V: the S_x step and any
 #              offset that only the switching hold shows
+#   wake       lpd falling to the first settled hold (model_wake)
 proc model::lines {logs} {
     set dc     [dict get $logs model_dc]
     set errors [code_errors $dc]
@@ -120,7 +146,8 @@ proc model::lines {logs} {
         [list held_beta   $held_beta] \
         [list pedestal_mv $pedestal] \
         [list latch_mv    [command::figure $latch latch_mv]] \
-        [list latch_sense [command::figure $latch latch_sense]]]
+        [list latch_sense [command::figure $latch latch_sense]] \
+        [list wake_us     [wake_time [dict get $logs model_wake]]]]
     for {set code 0} {$code < 64} {incr code} {
         lappend lines [list [format trim_%02d_mv $code] \
             [expr {$offset - [lindex $errors $code]}]]

@@ -13,6 +13,7 @@ module decant_hold_model (
     input  logic       strobe,
     input  logic [5:0] code,
     input  logic       half,
+    input  logic       pd,
     output real        vout,
     output logic       cmp
 );
@@ -33,6 +34,7 @@ module decant_hold_model (
     real pedestal    = 0.0;     // S_x step referred to vout (V)
     real latch       = 0.0;     // vout - VCM at which the latch changes (V)
     real latch_sense = 1.0;     // +1 when cmp = 1 means vout below the threshold
+    real wake        = 0.0;     // lpd falling to the first settled hold (ns)
 
     // 1 ns steps are far below the hold's time constants
     localparam realtime STEP = 1.0;
@@ -77,6 +79,8 @@ module decant_hold_model (
                 latch = value * 1e-3;
             else if (name == "latch_sense")
                 latch_sense = value;
+            else if (name == "wake_us")
+                wake = value * 1e3;
             else
                 $fatal(1, "decant_hold_model: unknown parameter %s", name);
         end
@@ -131,10 +135,21 @@ module decant_hold_model (
         return target + (start - target) * $exp(-($realtime - since) * 1e-9 / tau);
     endfunction
 
+    // In power-down vout is pulled to vss, and it stays there until the
+    // bias has restarted, wake after pd falls
+    realtime woke = -1.0e9;
+
+    always @(negedge pd)
+        woke = $realtime;
+
     initial vout = 0.55;
 
     always #STEP begin
-        if (p1r)
+        if (pd || $realtime - woke < wake) begin
+            start = 0.0;
+            since = $realtime;
+            vout  = 0.0;
+        end else if (p1r)
             vout = settle(vcm, tau_hold());
         else if (p2)
             vout = settle(held(sample), tau_hold());

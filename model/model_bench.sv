@@ -6,8 +6,9 @@
 
 // +params=FILE names the parameter file. Without +code=N the bench runs as
 // convert does: untrimmed holds, reset release at 8.1 us, the search, then
-// holds of 0.8, 0.4 and 1.2 V. With +code=N it holds code N, half cell on,
-// at 0.8, 0.4 and 1.2 V, as cal_hold does on the transistors.
+// holds of 0.8, 0.4 and 1.2 V, then 20 us of power-down and the holds of
+// 0.8 V after it. With +code=N it holds code N, half cell on, at 0.8, 0.4
+// and 1.2 V, as cal_hold does on the transistors.
 module model_bench;
 
     // ------------------------------------------------------------------
@@ -36,7 +37,8 @@ module model_bench;
     real        vout;
     logic       cmp;
     logic [5:0] search_code;
-    logic       search_half, p1, p1e, p1r, p2, strobe, done;
+    logic       search_half, p1, p1e, p1r, p2, strobe, done, lpd;
+    logic       pd = 1'b0;
 
     logic [5:0] code;
     logic       half;
@@ -51,7 +53,7 @@ module model_bench;
         .p1e_in (p1e_in),
         .p1r_in (p1r_in),
         .p2_in  (p2_in),
-        .pd     (1'b0),
+        .pd     (pd),
         .code   (search_code),
         .half   (search_half),
         .p1     (p1),
@@ -60,7 +62,8 @@ module model_bench;
         .p2     (p2),
         .strobe (strobe),
         .done   (done),
-        .lpd    ()
+        .lpd    (lpd),
+        .retain ()
     );
 
     // a forced code bypasses the search, as code_hold does in ngspice
@@ -79,6 +82,7 @@ module model_bench;
         .strobe (strobe),
         .code   (code),
         .half   (half),
+        .pd     (lpd),
         .vout   (vout),
         .cmp    (cmp)
     );
@@ -90,6 +94,8 @@ module model_bench;
     string   path;
     realtime done_at = -1.0;
     real     untrimmed, held_mid, held_low, held_high;
+    real     woken [12];
+    realtime settled;
 
     always @(posedge done)
         if (done_at < 0.0)
@@ -111,6 +117,7 @@ module model_bench;
             #8100.0  rst_n = 1'b1;
             #55900.0 vin = 0.4;
             #2000.0  vin = 1.2;
+            #2000.0  vin = 0.8;
         end
     end
 
@@ -127,11 +134,30 @@ module model_bench;
             #56000.0 held_mid  = vout;
             #2000.0  held_low  = vout;
             #2000.0  held_high = vout;
+
+            // power-down and the held values after pd falls at 88.2 us
+            #260.0   pd = 1'b1;
+            #20000.0 pd = 1'b0;
+            #240.0;
+            foreach (woken[k]) begin
+                woken[k] = vout;
+                #500.0;
+            end
+            settled = -1.0;
+            foreach (woken[k])
+                if (woken[k] - 0.8 > 1.5e-3 || woken[k] - 0.8 < -1.5e-3)
+                    settled = -1.0;
+                else if (settled < 0.0)
+                    settled = 240.0 + k * PERIOD;
             if (done_at < 0.0)
                 $fatal(1, "model_bench: the search never finished");
+            if (settled < 0.0)
+                $fatal(1, "model_bench: no settled hold after power-down");
             $display("untrimmed_mv = %.4f", (untrimmed - 0.8) * 1e3);
             $display("final_code = %0d", code);
             $display("cal_time_us = %.4f", (done_at - 8100.0) * 1e-3);
+            $display("wake_time_us = %.4f", settled * 1e-3);
+            $display("wake_error_mv = %.4f", (woken[11] - 0.8) * 1e3);
         end
         $display("held_error_mv = %.4f", (held_mid - 0.8) * 1e3);
         $display("low_error_mv = %.4f", (held_low - 0.4) * 1e3);
