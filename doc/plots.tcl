@@ -127,6 +127,49 @@ plot [join $plots {, }]"
 }
 
 # ----------------------------------------------------------------------
+# Held values after a wake from power-down
+# ----------------------------------------------------------------------
+
+# The wake bench lets pd fall at 23 us and prints every held value
+proc wake_plot {run} {
+    set spec [file join $run decant-hold spec]
+    set table [values [file join $spec values.csv]]
+    set data ""
+    set plots {}
+    set index 0
+    foreach corner $::corners {
+        set log [slurp [file join $spec wake $corner wake.log]]
+        set points {}
+        foreach {line time error} [regexp -all -line -inline {^read (\S+) error_mv (\S+)\s*$} $log] {
+            rawfile::numbers $corner [list $time $error]
+            if {$time > 23e-6} {
+                lappend points [list [format %.2f [expr {($time - 23e-6) * 1e6}]] $error]
+            }
+        }
+        if {[llength $points] != 11} {
+            error "wake at $corner: want 11 held values after pd falls, found [llength $points]"
+        }
+        append data [block wake_$corner $points]
+        lappend plots "\$wake_$corner using 1:2 with linespoints pointtype [expr {$index + 5}]\
+            pointsize 1.3 title '$corner'"
+        incr index
+    }
+
+    set slowest [ladder::largest [lmap corner $::corners {figure $table wake_time $corner}]]
+    list "slowest wake [format %.2f $slowest] us" "$data
+set xlabel 'Time after pd falls (us)'
+set ylabel 'Held error at 0.8 V, 7.5 mV planted (mV)'
+set xrange \[0:6\]
+set yrange \[-3:3\]
+set arrow from 0,1.5 to 6,1.5 nohead dashtype 2
+set arrow from 0,-1.5 to 6,-1.5 nohead dashtype 2
+set arrow from 2,-3 to 2,3 nohead dashtype 3
+set grid
+set key bottom right
+plot [join $plots {, }]"
+}
+
+# ----------------------------------------------------------------------
 # SFDR spectrum at tt
 # ----------------------------------------------------------------------
 
@@ -384,6 +427,7 @@ try {
         sfdr_spectrum.png  [sfdr_plot $run] \
         trim_linearity.png [linearity_plot $run] \
         settling.png       [settle_plot $settle] \
+        wake.png           [wake_plot $run] \
         cal_sweep.png      [cal_sweep_plot [file join $root runs cal-sweep.txt]]]
 
     dict for {name plot} $plots {
