@@ -3,6 +3,7 @@
 # ======================================================================
 
 source [file join [file dirname [info script]] command.tcl]
+source [file join $command::root meas wake.tcl]
 
 namespace eval model {
     variable sources {rtl/trim_sar.sv model/decant_hold_model.sv model/bench_phases.sv model/model_bench.sv}
@@ -52,24 +53,10 @@ proc model::labelled {log label} {
 # Time in us from lpd falling (8.251 us in model_wake) to the first held
 # value from which every one is within 1.5 mV of the last
 proc model::wake_time {log} {
-    set reads {}
-    foreach {line time error} [regexp -all -line -inline {^read (\S+) error_mv (\S+)\s*$} $log] {
-        if {![string is double -strict $time] || ![string is double -strict $error]} {
-            error "model_wake: unreadable held value: $line"
-        }
-        lappend reads $time $error
-    }
-    if {[llength $reads] != 18} {
-        error "model_wake: [expr {[llength $reads] / 2}] held values, not 9"
-    }
-    set last [lindex $reads end]
-    set settled ""
-    foreach {time error} $reads {
-        if {abs($error - $last) > 1.5} {
-            set settled ""
-        } elseif {$settled eq ""} {
-            set settled $time
-        }
+    set reads [wake::reads $log 9]
+    set settled [wake::settled $reads 0.0 1.5 [lindex $reads end]]
+    if {$settled eq ""} {
+        error "model_wake: no settled hold"
     }
     return [expr {($settled - 8.251e-6) * 1e6}]
 }

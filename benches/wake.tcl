@@ -3,6 +3,7 @@
 # ======================================================================
 
 source [file join [file dirname [info script]] command.tcl]
+source [file join $command::root meas wake.tcl]
 
 set dir     [command::env SIGNOFF_DIR]
 set offset  7.5
@@ -32,8 +33,8 @@ for {set code 0} {$code < 64} {incr code} {
 set code  32
 set trial 32
 while {$trial > 0} {
-    set retain [expr {$residual($code) < 0}]
-    set code [expr {($code & ~$trial) | ($retain ? $trial : 0) | ($trial >> 1)}]
+    set keep_bit [expr {$residual($code) < 0}]
+    set code [expr {($code & ~$trial) | ($keep_bit ? $trial : 0) | ($trial >> 1)}]
     set trial [expr {$trial >> 1}]
 }
 
@@ -46,47 +47,18 @@ set deck [command::deck benches/wake.sp [command::header] [list $model] \
     [command::plant xdut.xanalog $offset]]
 set log [dict get [command::run $dir [dict create wake $deck]] wake]
 
-set reads {}
-foreach {line time error} [regexp -all -line -inline {^read (\S+) error_mv (\S+)\s*$} $log] {
-    if {![string is double -strict $time] || ![string is double -strict $error]} {
-        error "wake printed an unreadable held value: $line"
-    }
-    lappend reads $time $error
-}
-if {[llength $reads] != 2 * 57} {
-    error "wake printed [expr {[llength $reads] / 2}] held values, not 57"
-}
+set reads [wake::reads $log 57]
 
-# held values after pd falls, and the first from which every one is in
-set after {}
-foreach {time error} $reads {
-    if {$time > $pd_fall} {
-        lappend after $time $error
-    }
-}
-set settled ""
-foreach {time error} $after {
-    if {abs($error) > $target} {
-        set settled ""
-    } elseif {$settled eq ""} {
-        set settled $time
-    }
-}
-set last [lindex $after end-1]
+# the first held value from which every one is in, and the worst from the
+# wake target on
+set settled [wake::settled $reads $pd_fall $target]
 if {$settled eq ""} {
     puts "wake_settled = 0"
-    set settled $last
+    set settled [lindex $reads end-1]
 } else {
     puts "wake_settled = 1"
 }
-
-# worst held error from the wake target on
-set worst 0.0
-foreach {time error} $after {
-    if {$time - $pd_fall >= $wake_by - 0.1e-6 && abs($error) > abs($worst)} {
-        set worst $error
-    }
-}
+set worst [wake::worst $reads [expr {$pd_fall + $wake_by - 0.1e-6}]]
 
 puts "searched_code = $code"
 puts "pd_current_ua = [command::figure $log pd_current_ua]"

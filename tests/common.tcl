@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set tests_dir [file dirname [file normalize [info script]]]
 set meas_dir [file join [file dirname $tests_dir] meas]
-foreach name {rawfile sfdr ladder worst largest netlist corner} {
+foreach name {rawfile sfdr ladder worst largest netlist corner wake} {
     source [file join $meas_dir $name.tcl]
 }
 
