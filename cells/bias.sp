@@ -8,6 +8,7 @@
 * Power-down
 * ----------------------------------------------------------------------
 
+* minimum inverters; each drives only the small switches below
 XPDN  pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDP  pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRTN  retainb retain  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -17,9 +18,11 @@ XRTP  retainb retain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 
 * above vss, with 0.8 V of gate drive at ss, 1.62 V, -40 C. The pin may
 * rise to vdd behind it while the reference stays on.
 XSI   ibias pdb   ibn   vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror gates to vss; minimum, since it carries no current once XSI is open
 XSG   ibn   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vbp diode node to vdd, which turns off every tail and load that copies it
+* vbp diode node to vdd, which turns off every tail and load that copies it;
+* minimum, as MN1 is off behind it
 XSP   vbpi  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------

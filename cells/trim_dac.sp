@@ -184,6 +184,7 @@ XMD    dump  dump  dfoot vss   sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.35 as=
 * Power-down
 * ----------------------------------------------------------------------
 
+* minimum inverter, as for the bits
 XPDN   pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDP   pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
