@@ -49,13 +49,14 @@ module logic_bench;
     realtime phase_widths [4] = '{220.0, 210.0, 150.0, 250.0};  // p1, p1e, p1r, p2
 
     // pd in a search: none, high from reset, pulsed in the search, raised
-    // after done, or already high with lpd when the reset comes
-    typedef enum int {PD_NONE, PD_RELEASE, PD_PULSES, PD_AFTER, PD_RESET} pd_plan_t;
+    // after done, already high with lpd when the reset comes, or pulsed
+    // once done between two falling clk edges, which no edge sees
+    typedef enum int {PD_NONE, PD_RELEASE, PD_PULSES, PD_AFTER, PD_RESET, PD_GLITCH} pd_plan_t;
 
     realtime pulse_high [4] = '{3.0, 230.0, 730.0, 1210.0};  // ns
 
-    string plan_names [5] = '{"", ", pd from reset", ", pd pulsed", ", pd after done",
-                              ", reset in pd"};
+    string plan_names [6] = '{"", ", pd from reset", ", pd pulsed", ", pd after done",
+                              ", reset in pd", ", pd between clk edges"};
 
     // ------------------------------------------------------------------
     // Bench clock and phases
@@ -421,6 +422,13 @@ module logic_bench;
             middle        = {middle[2:0], pd && done};
             lpd_expected  = middle[0] && middle[1];
             retain_expected = |middle;
+            if (plan == PD_GLITCH && h == 2)
+                fork
+                    begin
+                        #5.0  pd = 1'b1;
+                        #40.0 pd = 1'b0;
+                    end
+                join_none
             #100.0 sample(1'b1);
         end
         check(final_code === target,
@@ -459,6 +467,13 @@ module logic_bench;
                       $sformatf("retain rose at %0.1f ns (-1 if never), expected after done and before lpd at %0.1f ns",
                                 retain_at, lpd_at));
             end
+            PD_GLITCH: begin
+                check(lpd_at < 0.0,
+                      $sformatf("lpd rose at %0.1f ns, expected never", lpd_at));
+                check(retain_at > done_at,
+                      $sformatf("retain rose at %0.1f ns (-1 if never), expected with the pulse",
+                                retain_at));
+            end
             default: begin
                 check(lpd_at < 0.0,
                       $sformatf("lpd rose at %0.1f ns, expected never", lpd_at));
@@ -494,6 +509,7 @@ module logic_bench;
             run_search(target, (31.5 - target) * LSB, "centre", PD_PULSES);
             run_search(target, (31.5 - target) * LSB, "centre", PD_AFTER);
             run_search(target, (31.5 - target) * LSB, "centre", PD_RESET);
+            run_search(target, (31.5 - target) * LSB, "centre", PD_GLITCH);
         end
 
         $display("failures = %0d", failures);
