@@ -98,19 +98,26 @@ calibrates (section 5). Logic levels are those of vdd.
    * - p2
      - logic in
      - Hold phase, closes S_f (a to vout)
+   * - pd
+     - logic in
+     - Power-down, active high, counted once done is high; the trim code is
+       kept (section 6)
    * - done
      - logic out
      - High once the trim code is complete and latched, until the next reset
 
 rst_n must stay low across at least one rising clk edge and must be released
 clear of a rising edge to meet the recovery time of trim_sar's registers.
+The clock must run for one period after pd rises, or the macro stays
+powered, and for three rising edges after lpd falls, or vbpd stays cut
+from the bias block's diodes with its drift uncorrected.
 
 The analog macro decant_hold_analog is the cell that the chip places, with
 trim_sar beside it as its own routed block. Its pins are labelled on metal
 at the macro's edge and listed in the following table, as its abstract
 (build/lef/decant_hold_analog.lef) gives them. Every vdd and every vss pin
 must be connected: the supply drop at the OTA and the bias stays under
-1 mV only then (section 7).
+1 mV only then (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +166,19 @@ must be connected: the supply drop at the OTA and the bias stays under
      - m2
      - input
      - trim_sar's latch strobe and done
+   * - lpd
+     - bottom
+     - m2
+     - input
+     - trim_sar's power-down of the bias block and ota_core: rises one clk
+       period after pd, once every phase has ended, and falls at the first
+       falling clk edge after pd falls
+   * - lretain
+     - bottom
+     - m2
+     - input
+     - trim_sar's hold of vbpd: high from pd rising until three rising clk
+       edges after lpd falls
    * - cmp
      - bottom
      - m3
@@ -302,7 +322,7 @@ estimated loads, and trim_sar runs as its RTL.
      - every block extracted, estimated routing
    * - G
      - ``make corners SEEDS=20``
-     - 142ecc2
+     - 439ecaa
      - the macro extracted
 
 The worst corner and sample of each row are picked from the run's
@@ -475,12 +495,12 @@ following table. The model's rows cover 20 seeds at each corner.
      -
 
 Over 20 mismatch seeds at each corner the whole circuit holds 0.8 V within
--0.428 to +0.093 mV at tt, -0.368 to +0.150 mV at ss_hot, -0.362 to
-+0.178 mV at ss_cold and -0.558 to +0.012 mV at ff_cold after trim, and its
-largest error over 0.4, 0.8 and 1.2 V is 0.769 mV (run G). The untrimmed
-held error spans -5.64 to +6.96 mV and the codes 17 to 40. The held errors
-sit below zero because the search rounds 0.31 to 0.42 LSB below the held
-value's zero at 0.8 V (section 8).
+-0.270 to +0.219 mV at tt, -0.220 to +0.340 mV at ss_hot, -0.171 to
++0.384 mV at ss_cold and -0.287 to +0.220 mV at ff_cold after trim, and its
+largest error over 0.4, 0.8 and 1.2 V is 0.573 mV (run G). The untrimmed
+held error spans -8.16 to +3.49 mV and the codes 24 to 46. The half cell of
+0.82 unit centres the held errors on zero, because the search rounds 0.31
+to 0.42 LSB below the held value's zero at 0.8 V.
 
 The model's difference is taken over codes 0, 1, 2, 4, 8, 16, 32, 63 and
 the search's code 33, each at 0.4, 0.8 and 1.2 V, against the whole circuit
@@ -600,7 +620,74 @@ temperature at ff and 1.98 V (offset drift, finite gain and pedestal
 together), which run C does not separate from the trim. The trim step moves
 the planted cases by a further 0.5 mV at most.
 
-6 Noise
+6 Power-down
+------------
+
+pd powers the macro down between samples and keeps the trim code. trim_sar
+counts it only once done is high. At the falling clk edge that sees pd it
+stops p1, p1e and p1r, at the rising edge after it stops p2 and raises lpd,
+which turns off the bias block and ota_core. lretain rises with pd and
+falls three rising clk edges after lpd falls; while it is high the trim
+array's gates (vbpd) are cut from the bias block's diodes and keep their
+level. On wake lpd falls at the first falling clk edge that sees pd low,
+and the phases pass again from the next period. The modes are listed in
+the following table, with the figures of run A unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Mode
+     - Set by
+     - Current from vdd, vcm and ibias
+     - Time
+   * - Power-up and trim
+     - rst_n released, pd ignored
+     - SUPPLYTT uA at tt
+     - done 54.40 us after release
+   * - Sampling
+     - done high, pd low
+     - SUPPLYTT uA at tt
+     - 2 MS/s
+   * - Power-down
+     - pd high
+     - PDRANGE over the corners; 3.08 uA at ff, 1.98 V, 125 C (run H)
+     - entered one clk period after pd rises
+   * - Wake
+     - pd low
+     - as sampling
+     - first held value within 1.5 mV WAKERANGE after pd falls
+
+The wake bench plants 7.5 mV on the OTA input pair and holds the code that
+the search gives for it, so that a trim lost in power-down shows. The
+results of its rows are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 10 6 10 10 10 10
+
+   * - Row (unit)
+     - Limit
+     - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+DSROWS
+
+.. figure:: wake.png
+
+   Held error at 0.8 V after pd falls, 7.5 mV planted, at each corner (run A)
+
+The held vbpd drifts by 0.99 mV/ms at ss_hot and 0.96 mV/ms at ff, 1.98 V,
+125 C, and by 0.024 mV/ms or less at the other corners (run H). The wake
+target holds for power-downs of up to about 25 ms at 125 C, an estimate
+from that drift and the units' current change per millivolt that no bench
+has simulated at that length. Run H is ``make power-down`` on commit
+0b9d46a (runs/power-down.txt).
+
+7 Noise
 -------
 
 The held noise is an estimate, because ngspice's devices are silent in a
@@ -621,12 +708,12 @@ twice the current with Cc doubled, and the nulling resistor cut to about
 stage, whose noise the Miller path carries to vout above the loop's
 bandwidth (Design notes, section 2).
 
-7 Layout
+8 Layout
 --------
 
 The analog top level is drawn as one macro, decant_hold_analog
 (layout/decant_hold_analog.tcl), 435.2 x 156.0 um or 67,885 um2, which
-places the five blocks as their own scripts draw them and thirteen kit
+places the five blocks as their own scripts draw them and fifteen kit
 buffers in one row at the logic edge inside a substrate ring. Its
 configuration (signoff/decant_hold_analog.toml) passes in run A with no
 DRC error in KLayout or Magic, an LVS match of 351 devices and 21 ports,
@@ -735,23 +822,20 @@ end.
    Layout of bias
 
 The pictures are drawn by layout/plot_layout.py (``make layout``) from the
-GDS files of commit 464f98f.
+GDS files of commit b83fa2f.
 
-8 Open items
+9 Open items
 ------------
 
 The following items are not met, as the sign-off's pending list
 (signoff/pending) records them.
 
 * The held noise estimate of 144 to 189 uV rms (run A) misses the 130 uV
-  target (section 6).
+  target (section 7).
 * The design plan's 70 dB OTA gain target is missed at tt (69.7 dB), ss_hot
   (66.7 dB) and at ff, 1.62 V, 125 C (61.9 dB). The specification's 60 dB
   row is met.
 * The boot switches see up to 9.9% above vdd across a device for under
   1 ns at the clock edges (1.781 V at ss_hot, run A).
-* The search rounds 0.31 to 0.42 LSB below the held value's zero at 0.8 V
-  (run G, section 4). A larger half cell would centre it and is not built
-  yet.
 * signoff labels every figure of run A as a schematic figure, though the
   run simulates the extracted macro.

@@ -490,7 +490,10 @@ commit 0fd5b3c with the new cell) then held -0.22 to +0.23 mV at tt and
 -0.56 to +0.01 mV over 20 seeds with the old cell (make corners on commit
 142ecc2). The nominal parts moved from +0.04 to +0.23 mV at tt and from
 -0.03 to +0.16 mV at ff_cold, both at code 33, which is the 0.34 of an LSB
-that the cell added.
+that the cell added. make corners SEEDS=20 on commit 439ecaa, with the
+power-down devices in as well, holds -0.27 to +0.22 mV at tt, -0.22 to
++0.34 mV at ss_hot, -0.17 to +0.38 mV at ss_cold and -0.29 to +0.22 mV at
+ff_cold (runs/corners.txt).
 
 8 Analog macro
 --------------
@@ -565,8 +568,115 @@ buffers, and 791 capacitors, against 644 in the five blocks alone. The
 benches that probe a block's inner net (startup reads S_in's boot
 capacitor) name it in the flat form (xanalog.xin_top).
 
-9 Records of earlier commits
-----------------------------
+9 Power-down
+------------
+
+An input pd at the top level turns off every static current of the macro
+and keeps the trim code, so that the first held value after a wake is
+already trimmed. trim_sar counts pd only once done is high and orders
+entry and wake on the clock with two outputs, each through a kit buffer
+to a pin of the macro's logic edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Output
+     - Rises
+     - Falls
+   * - lretain
+     - at once when pd and done are both high
+     - three rising clk edges after lpd falls (1.25 us)
+   * - lpd
+     - at the rising clk edge after a falling edge that saw pd high, once
+       every phase has ended
+     - at the first falling clk edge that sees pd low
+
+p1, p1e and p1r stop at the falling edge that sees pd (all three are low
+there), p2 at the rising edge after it (p2 is low there), so a phase is
+never cut short, and on wake every phase passes again from the next whole
+period. In power-down the bias block cuts the ibias pin from its reference
+diode with an lvt nfet, holds the mirror gates at vss, pulls the vbp diode
+node to vdd and opens the foot of the VCM/22 divider; ota_core opens the
+trim array's path into inj_a and the dump diode's foot, opens the
+reference switch and pulls vout to vss. vbpd, the gates of the 97 array
+units, reaches the bias block's diode node vbpdx through an nfet (XSV)
+that lretain opens.
+
+**Where the design differs from the plan.** The plan opens both steering
+switches of every bit. Here each bit's pair stays as the code sets it and
+the array's two paths to vss open instead, with the reference switch, so
+that the steering row needs no gate per switch. The units stop and their
+drains rise to vdd in both versions. The plan opens the unit diodes' own
+connection; here the diodes stay diode-connected on vbpdx and the array's
+gates are cut from them, and a second output, lretain, keeps them cut from
+before the array stops until after the diode loop has restarted. The
+first review of the changed plan (design review, section 9) showed why.
+The unit drains' swing to vdd on entry moves the isolated vbpd by their
+channel charge, 94 to 116 mV (make power-down, runs/power-down.txt), and
+the swing back on wake returns it only if vbpd is still isolated then.
+Closing the switch together with lpd instead (a scratch copy of the
+schematic with XSV's gate on pdb) gave held errors of 0.79 mV at tt and
+1.06 mV at ss_hot 2 us after the wake and a wake time of 1.94 us at
+ss_hot and ss_cold, against 0.14 and 0.12 mV and 1.44 us with lretain in
+the same scratch runs of the wake bench on the schematic.
+
+**A pfet cannot pass vbpd.** The first cut joined vbpd to vbpdx with a
+pfet whose gate sat at vss in normal operation. vbpd sits between 0.25 V
+(ss_cold) and 0.89 V (ff, 1.98 V, 125 C), and with its body at vdd the
+pfet stayed off: an operating point of the schematic at tt gave vbpdx at
+0.033 V and vbpd at 0.679 V, and the dnl bench's trim step fell from 0.49
+to 0.196 mV. The switch is now a 1/0.5 um nfet with its gate at vdd.
+
+**A port named keep reordered the gate-level netlist.** lretain's output
+was first called keep. Yosys wrote it second in the module header of the
+synthesized trim_sar, and d_cosim takes the ports in header order, so in
+the whole-circuit benches every output of the logic landed on the wrong
+pin: convert at tt held -800 mV and settle missed by 187 mV. The output
+was renamed retain, and the header now keeps the RTL's order.
+
+**The held vbpd drifts about 1 mV a millisecond at 125 C.** make
+power-down holds the macro in power-down for 2 ms with the bench's
+reference on (benches/droop.sp, runs/power-down.txt). vbpd falls by 0.99
+mV/ms at ss_hot and by 0.96 mV/ms at ff, 1.98 V, 125 C, and by 0.003 to
+0.024 mV/ms at the other corners. A unit's current rises by 0.58 to 0.66%
+for each millivolt that its gate falls (operating point of one unit at
+each corner's vbpd, scratch deck), so with the 7.5 mV trim of the wake
+bench the held value moves by about 0.044 mV for each millivolt of drift
+until lretain falls. With the wake error of about 0.3 mV, 1.2 mV are left,
+or about 27 mV of drift: the wake target holds for power-downs of up to
+about 25 ms at 125 C, an estimate from these runs that no bench has
+simulated at that length. Once lretain falls the diode loop takes the
+drift out: after 2 ms at ss_hot vbpd was 2.75 mV low when XSV closed,
+0.34 mV low 1 us later and within 0.01 mV 10 us later, with vbpdx within
+5 mV of its level at the close.
+
+**Current in power-down.** The wake bench gives 0.008 uA at tt and 3.08
+uA at ff, 1.98 V, 125 C (make power-down), which no sign-off corner
+covers; the droop bench at that corner gives 2.56 uA. The figure is not
+broken down by device. The logic is co-simulated and draws nothing in the
+benches. trim_sar holds 26 flops and, as placed by the flow, some buffers;
+at the review's leakage of 2.9 nA a flop and 0.75 nA a buffer at ff, 1.98
+V, 125 C (its own runs), that is under 0.1 uA, and a clock left running
+adds the clock pins' switching, which is not estimated here.
+
+**The clock must run through entry and wake.** lpd rises only after a
+falling and a rising clk edge, so with the clock stopped when pd rises the
+macro stays powered. lretain falls three rising edges after lpd, so a
+clock stopped within that count leaves vbpd cut from the diode loop, with
+its drift uncorrected, until the clock runs again.
+
+**The model** takes lpd as its pd and holds vout at vss in power-down and
+for a wake time after it, which benches/model_wake.sp measures on the hold
+path's blocks with bench sources in trim_sar's order: 1.19 us from lpd
+falling at tt (``signoff sim`` of the model bench at tt, nominal sample,
+commit 0b9d46a). The model bench adds 20 us of power-down after its holds
+and prints the wake time from pd falling (1.74 us at tt in the same run,
+the 0.25 us to the falling edge and whole periods added) and the held
+error after it.
+
+10 Records of earlier commits
+-----------------------------
 
 The comparisons below were made as the blocks were drawn one by one, and
 each names the runs that it compares. The README gives the figures of the

@@ -616,3 +616,179 @@ signoff/decant_hold_analog.toml`` on commit e5978b5.
        (tests/faults/p2_over_hold_capacitor.patch).
      - Caught by macro_held_error, -5.5 to -8.6 mV over the corners, and
        by x_switched_coupling, 7.51 fF (sign-off run).
+
+9 Review of the power-down mode
+-------------------------------
+
+The power-down mode departs from section 7.2 of the plan in two ways
+(design notes, section 9): the trim array's paths to vss open instead of
+every steering switch, and vbpd is cut from the unit diodes by its own
+switch. Before it was built, a reviewer with no part in it had the
+specification and the plan with that change, and reported six faults
+(A1 to A6) from ngspice runs of lumped decks of its own and arithmetic.
+Once it was built, a second reviewer had the specification and the plan
+as built, with the lretain sequence, and reported six (B1 to B6) in the
+same way. The plan review's findings 11, 12 and 14 concern the mode, and
+the planted fault is listed last. The sign-off run named here is the run
+of CI on commit CIRUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - vbpd pulled to vdd in power-down comes back on the 3.6 uA sink
+       alone, and a part with a 6.6 mV untrimmed offset still holds 5 to
+       6 mV off 2 us after the wake.
+     - high
+     - vbpd is held on the array's gates and cut from the diodes by XSV;
+       the wake bench plants 7.5 mV on the input pair and holds its
+       searched code.
+     - Rows wake_time and wake_error at every corner (sign-off run,
+       WAKEFIGS); the fault unit_diodes_closed, which leaves XSV closed,
+       is caught by wake_time.
+   * - 12
+     - pd restarting the search leaves a part untrimmed, and a reset in
+       power-down closes S_x and S_r with the OTA off.
+     - high
+     - pd counts only once done is high, lpd and lretain reach the macro
+       through kit buffers, and a reset clears both at once.
+     - The logic bench's searches with pd high from reset release, with
+       24 pd pulses in the search and with a reset in power-down, at every
+       code: done 54.1 us after the bench's release in all (54.4 us in
+       convert), 0 failures of 22912 checks (sign-off run). The convert
+       bench holds pd high from reset release through half the search:
+       row cal_time, 54.40 us at every corner (sign-off run).
+   * - 14
+     - Pulling ibias to vss sinks the reference's 10 uA for as long as
+       pd lasts, from a supply that the row does not count.
+     - medium
+     - A series nfet cuts the pin from the reference diode and the mirror
+       gates are held at vss. The wake bench's reference is a kit PMOS
+       mirror on its own supply.
+     - Rows pd_current_typical and pd_current, which count vdd, vcm and
+       the ibias pin (sign-off run, PDFIGS).
+   * - A1
+     - On entry the unit drains rise to vdd and their channel charge
+       pushes the isolated vbpd up by 66 to 89 mV; on wake a pfet switch
+       closes onto the diodes' node at vdd and cannot pull vbpd back (760
+       Mohm at ss, -40 C), so the unit current is 7 to 17% low 2 us after
+       the wake.
+     - high
+     - XSV is an nfet, and the logic's second output lretain opens it
+       before the array stops and closes it 1.25 us after lpd falls, so
+       the wake swing undoes the entry swing with the diode loop running
+       again.
+     - Rows wake_time and wake_error (sign-off run). With XSV on pdb
+       instead (scratch runs of the wake bench on the schematic) the held
+       error from 2 us after the wake was 0.79 mV at tt and 1.06 mV at
+       ss_hot, against 0.14 and 0.12 mV (design notes, section 9).
+   * - A2
+     - At ff, 1.98 V, 125 C a pfet of L = 0.15 um leaks 182 nA/um, the
+       held vbpd drifts by 45 mV in 20 us through an off pfet switch, and
+       no sign-off corner is hot and fast.
+     - medium
+     - XSV is an nfet; the cuts with vdd across them in power-down are
+       nfets of L = 0.5 um. make power-down adds ff, 1.98 V, 125 C.
+     - runs/power-down.txt: drift 0.96 mV/ms at ff, 1.98 V, 125 C and
+       0.99 mV/ms at ss_hot; wake bench at ff, 1.98 V, 125 C: 3.08 uA in
+       power-down, wake 1.44 us, held error -0.077 mV.
+   * - A3
+     - A 2/0.15 um nfet in series with the ibias pin passes 5.8 of the
+       10 uA at ss, 1.62 V, -40 C with the pin at vdd - 0.3 V.
+     - medium
+     - The cut is an lvt nfet, 4/0.15 um. The reference must be a single
+       diode's worth of compliance from vdd, as the wake bench's PMOS
+       mirror is.
+     - Wake bench at ss_cold with the PMOS mirror: held error before the
+       power-down and after the wake (sign-off run). The pin voltage is
+       not printed as a figure.
+   * - A4
+     - The power-down row cannot see trim_sar, whose flops leak and whose
+       clock may keep running.
+     - medium
+     - None in the row: the logic is co-simulated. Its leakage is under
+       0.1 uA at the second reviewer's 2.9 nA a flop at ff, 1.98 V, 125
+       C; a running clock's switching is not estimated.
+     - Design notes, section 9.
+   * - A5
+     - lpd = pd and done cuts a phase part-way through, and a wake leaves
+       a runt p1, p1e or p2.
+     - low
+     - p1, p1e and p1r stop at a falling clk edge and p2 at the next
+       rising edge, where each is low; lpd follows.
+     - The logic bench checks every phase pulse's width once done and
+       every phase at two points a cycle (sign-off run). A scratch copy of
+       trim_sar with p2 stopped at the falling edge gave 384 failures.
+   * - A6
+     - A 1/32 um unit lies outside the pfet model's length range, and at
+       default tolerances a lumped wake deck rang in the array current.
+     - low
+     - None: the units are 1/20 um. The wake bench reads held values,
+       not unit currents.
+     - Wake bench: the held error before the power-down and after the
+       wake differ by 0.03 mV at tt (sign-off run).
+   * - B1
+     - As A6, the 1/32 um unit of the plan's table cannot be simulated.
+     - high
+     - None: the units are 1/20 um.
+     - Every transistor bench (sign-off run).
+   * - B2
+     - A pd pulse between two falling clk edges raises lretain, lpd never
+       rises, and lretain would never fall; pd returning within the wake
+       count would let lretain fall with lpd high.
+     - high
+     - None needed: lretain holds pd and done itself, so it falls with
+       such a pulse, and it holds both sleep flags, so it is high whenever
+       lpd is. The count reloads while the first flag is high.
+     - The logic bench's plan "pd after done" raises pd again two periods
+       into the wake count, and its plan "pd between clk edges" pulses pd
+       for 40 ns between two falling edges once done; lretain rises with
+       the pulse, is low at every later sample, and lpd never rises. Both
+       check lretain and lpd at two points of every cycle, at every code
+       (0 failures, sign-off run).
+   * - B3
+     - vbpdx rises towards vdd in power-down and MN3 needs about 6 us to
+       bring it back, so after 1 ms or more XSV closes onto a wrong vbpdx
+       and moves vbpd by 7 to 20 mV.
+     - high
+     - None: the sink here carries about 3.3 uA. After 2 ms of power-down
+       vbpdx is within 5 mV of its level when XSV closes, at every
+       corner.
+     - runs/power-down.txt: after 2 ms at ss_hot vbpd is 2.75 mV low at
+       the close (its drift), 0.34 mV low 1 us later and within 0.01 mV
+       10 us later. The longest power-down, about 25 ms at 125 C, is an
+       estimate (design notes, section 9).
+   * - B4
+     - A clock stopped with pd keeps the macro powered; a clock stopped
+       within the wake count leaves vbpd cut from the diodes.
+     - medium
+     - The clock rule is stated with the pins (README, section 3).
+     - None: no bench stops the clock.
+   * - B5
+     - Power-down has no line in the held-error budget.
+     - medium
+     - The wake bench prints the held error before the power-down beside
+       the one after the wake.
+     - Wake bench (sign-off run): BUDGETFIG.
+   * - B6
+     - The wake bench holds its code itself, so a logic fault that loses
+       the code in power-down would not show.
+     - medium
+     - The logic bench checks code, half and done at two points of every
+       cycle in power-down.
+     - Logic bench, plans "pd from reset", "pd after done" and "reset in
+       power-down" at every code (sign-off run).
+   * - F2
+     - XSV's gate strapped to vdd, in schematic and layout alike, so that
+       vbpd follows the dead diode loop towards vdd in power-down.
+     - planted
+     - Kept as the planted fault unit_diodes_closed
+       (tests/faults/unit_diodes_closed.patch).
+     - Caught by wake_time (sign-off run, FAULTFIG); at tt on a scratch
+       schematic run, 2.44 us and a held error of 2.66 mV.

@@ -18,7 +18,9 @@ so the step is a fixed fraction of VCM. The five analog blocks and the
 kit buffers that drive them are drawn as one macro, decant_hold_analog,
 with its LEF abstract; trim_sar sits beside it as its own routed block.
 Every whole-circuit figure is simulated on the macro's flat extraction,
-the routing between the blocks included.
+the routing between the blocks included. An input pd powers the macro
+down between samples and keeps the trim, so the first held value after a
+wake is already trimmed.
 
 ## 1 Block diagram
 
@@ -39,16 +41,19 @@ inside the frame is the macro decant_hold_analog.
  │ vcm, ibias ──► [bias] ──► vbp, vbpd ──► ota, trim_dac    (ota and trim_dac: ota_core)│
  │ vout, vcm ──► [latch] ──► cmp                                                        │
  │ kit buffers: code, half, phases, strobe, done ◄── l5…l0, lhalf, lp1…lp2, lstrobe     │
+ │ kit buffers: power-down of bias and ota_core ◄── lpd, lretain                        │
  └──────────────────────────────────────────────────┬──────────────────────▲───────────┘
                                                     cmp                    │
                                                      └──► [trim_sar] ──────┘
+                                                           ▲
+                                                      clk, rst_n, pd
 ```
 
 Each analog block is one SPICE subcircuit in cells/ and is drawn by its own
 Magic script, layout/BLOCK.tcl, with the drawing procedures that
 layout/draw.tcl holds for all of them. cells/decant_hold_analog.sp places
-the five blocks and thirteen sky130_fd_sc_hd__buf_2 cells, one on every
-switch gate, code bit, the strobe and done, and layout/decant_hold_analog.tcl
+the five blocks and fifteen sky130_fd_sc_hd__buf_2 cells, one on every
+switch gate, code bit, the strobe, done and the two power-down lines, and layout/decant_hold_analog.tcl
 draws it from the blocks' own cells. cells/decant_hold.sp is the whole
 circuit: trim_sar and one macro. In the whole-circuit benches trim_sar runs
 as its synthesised sky130_fd_sc_hd netlist (the OpenROAD flow's synthesis,
@@ -127,7 +132,7 @@ schematic (signoff/decant-hold-core.toml), and 0.221 LSB with both
 extracted (signoff/decant-hold.toml), the largest INL 0.130 LSB, every seed
 monotonic. The step spreads by about 10% sigma from the replica's own
 offset, as the review of the replica bias predicted (design review,
-section 4). Earlier runs are compared in the design notes, section 9.
+section 4). Earlier runs are compared in the design notes, section 10.
 
 ### 2.3 Trim held across temperature
 
@@ -165,29 +170,30 @@ most.
 
 ### 2.4 Mismatch and corners
 
-`make corners SEEDS=20` ran on the macro on commit 142ecc2
-(runs/corners.txt), with trim_sar co-simulated from its synthesised
-netlist. Every sample of every corner is trimmed and meets the held-error
-rows and the stretch row's 0.75 mV, as the following table gives.
+`make corners SEEDS=20` ran on the macro on commit 439ecaa
+(runs/corners.txt), with the half cell of 0.82 unit and the power-down
+devices in, and trim_sar co-simulated from its synthesised netlist. Every
+sample of every corner is trimmed and meets the held-error rows and the
+stretch row's 0.75 mV, as the following table gives.
 
 | Convert over 20 seeds | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Held error at 0.8 V after trim (mV) | ±1.5 | -0.428 to +0.093 | -0.368 to +0.150 | -0.362 to +0.178 | -0.558 to +0.012 |
-| Largest error at 0.4, 0.8 and 1.2 V (mV) | 1.5 | 0.611 | 0.554 | 0.504 | 0.769 |
-| Untrimmed held error at 0.8 V (mV) | | -5.35 to +6.81 | -5.07 to +6.65 | -5.13 to +6.89 | -5.64 to +6.96 |
-| Final code | | 18 to 40 | 19 to 40 | 17 to 40 | 18 to 40 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.270 to +0.219 | -0.220 to +0.340 | -0.171 to +0.384 | -0.287 to +0.220 |
+| Largest error at 0.4, 0.8 and 1.2 V (mV) | 1.5 | 0.453 | 0.560 | 0.573 | 0.534 |
+| Untrimmed held error at 0.8 V (mV) | | -7.79 to +3.31 | -7.41 to +3.18 | -7.50 to +3.34 | -8.16 to +3.49 |
+| Final code | | 24 to 46 | 25 to 46 | 24 to 46 | 24 to 46 |
 | Calibration time (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
 
-The held errors sit below zero rather than about it: the search decides on
-vout with x at VCM and sees neither the pedestal nor the held value's
-dependence on the level, so it rounds 0.31 LSB (tt) to 0.42 LSB (ff_cold)
-below the held value's zero at 0.8 V (design notes, section 7). This is
-open in signoff/pending. The same run repeats dnl over 20 seeds at tt
-(largest DNL 0.221 LSB, INL 0.130 LSB, all monotonic) and every other
-bench once a corner. Those figures are within 1 dB or 0.01 mV of the
-sign-off table of section 2.1, which is of a later commit that adds supply
-pieces at the macro's corners, the model's held share of the trim and the
-hold path's routing couplings in benches/wires.inc.
+The held errors now lie about zero. On commit 142ecc2, with a half cell of
+0.48 unit, they spanned -0.43 to +0.09 mV at tt and -0.56 to +0.01 mV at
+ff_cold, because the search decides on vout with x at VCM and sees neither
+the pedestal nor the held value's dependence on the level, so it rounds
+0.31 LSB (tt) to 0.42 LSB (ff_cold) below the held value's zero at 0.8 V
+(design notes, section 7). The half cell of 0.82 unit takes that up. The
+untrimmed offsets differ from that run's, because the new devices move the
+order in which the seeds draw mismatch. The same run repeats dnl over 20
+seeds at tt (largest DNL 0.125 LSB, INL 0.085 LSB, all monotonic) and every
+other bench once a corner.
 
 ### 2.5 Crossings
 
@@ -218,7 +224,7 @@ ss_hv_cold (ss, 1.98 V, -40 C, low res and cap) and ff_lv_hot (ff, 1.62 V,
 Every row holds at both crossings but the noise estimate. The first layout
 of the core gave 59.2 dB at ff_lv_hot, which the redrawn input pair mended
 (design notes, section 6). The boot switch's internal overshoot of up to
-10% above the supply is an open item of section 2.10.
+10% above the supply is an open item of section 2.11.
 
 ### 2.6 Layout
 
@@ -236,7 +242,7 @@ x track into the OTA's inverting input, 24.6 um, between m2 ground lines,
 over an m1 ground plate and under an m3 one, and vout runs beside it on the
 far side of the upper ground line. S_in is mirrored beside flip_hold with a
 straight across, bias faces the trim array with vbpd level with the OTA's,
-and the latch sits under the OTA's output column. The thirteen buffers sit
+and the latch sits under the OTA's output column. The fifteen buffers sit
 in one row at the logic edge inside a substrate ring, below the vdd and
 vss straps. A grounded m5 plate covers S_in, flip_hold and the x route, and
 supply pieces on every routing layer at two opposite corners make the
@@ -385,6 +391,7 @@ the sample's run folder and runs the model.
 | beta_held, the held value's share of the trim | benches/model_dc.sp's span over codes 0 to 63 against benches/model_step.sp's held span at codes 0 and 63 |
 | A and Vped as the held value sees them | benches/model_step.sp: switching hold at code 32, 0.8, 0.4 and 1.2 V |
 | Latch threshold and sense | benches/model_latch.sp: bisection to 0.3 mV |
+| Wake time, lpd falling to the first settled hold | benches/model_wake.sp: the hold path woken from 2.75 us of power-down in trim_sar's order |
 
 A is taken from the switching hold because the held error there falls by a
 quarter of what the dc gain gives, and beta_held because the held value
@@ -448,7 +455,54 @@ same figures.
 | flow_violations, routing DRC and antenna | 0 | 0 |
 | flow_derate (%) | ≥ 5 | 5 |
 
-### 2.9 Planted faults
+### 2.9 Power-down
+
+pd, an input of trim_sar, powers the macro down between samples and keeps
+the trim code, so no new search is needed on wake. trim_sar counts pd only
+once done is high, so power-up, reset and the search always run powered.
+It stops the phases at clock edges where each is low and drives two pins
+of the macro: lpd turns off the bias block and ota_core, and lretain cuts
+the trim array's gates (vbpd) from the bias block's diodes from pd rising
+until 1.25 us after lpd falls, so that vbpd keeps its level through the
+power-down (design notes, section 9). The modes are listed in the
+following table. The currents and times are from the sign-off run of CI on
+commit CIRUN unless another run is named.
+
+| Mode | Set by | Current from vdd, vcm and ibias | Time |
+|---|---|---|---|
+| Power-up and trim | rst_n released, pd ignored | SUPPLYTT uA at tt (supply bench, whole circuit) | done 54.40 us after release at every corner (cal_time) |
+| Sampling | done high, pd low | SUPPLYTT uA at tt | 2 MS/s |
+| Power-down | pd high; lpd rises one clk period later | PDCORNERS; 3.08 uA at ff, 1.98 V, 125 C (make power-down) | entered one clk period after pd rises |
+| Wake | pd low; lpd falls at the next falling clk edge | as sampling | first held value within 1.5 mV of the input WAKECORNERS after pd falls |
+
+The wake bench (benches/wake.tcl) plants 7.5 mV on the OTA input pair,
+the 3-sigma part of make cal-sweep, finds the code that trim_sar's search
+gives for it from the macro's residual at every code, and holds that code
+through the top level's logic. It holds 0.8 V, powers down from 3 to 23 us
+and reads every held value after it. The rows count the current from vdd,
+vcm and the ibias pin, averaged over the last 10 us of the power-down,
+with the bench's reference, a kit PMOS mirror from vdd, left on. The held
+error after the wake is within WAKEERR of the one before the power-down.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+ROWSTABLE
+
+The figure below plots the held values after pd falls at the four corners
+(make plots).
+
+![Held error after a wake](doc/wake.png)
+
+The held vbpd drifts by about 1 mV a millisecond at 125 C (0.99 mV/ms at
+ss_hot, 0.96 mV/ms at ff, 1.98 V, 125 C; make power-down on commit
+0b9d46a, runs/power-down.txt) and by 0.003 to 0.024 mV/ms at the other
+corners. From that drift and the units' current change per millivolt, the
+wake target holds for power-downs of up to about 25 ms at 125 C, an
+estimate that no bench has simulated at that length (design notes,
+section 9). Once lretain falls, the bias block's diode loop takes the drift
+out within about 10 us.
+
+### 2.10 Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, with
 the row that must fail. The figure is the one that caught it in the
@@ -465,15 +519,13 @@ sign-off run of CI on commit 464f98f.
 | m3 pad missing in a via stack of ota_core | tests/faults/ota_core_layout.patch | drc (core configuration) | m3.6 |
 | Replica gate strap run to the vcm riser in bias | tests/faults/bias_replica_gate.patch | lvs (bias configuration) | XR2's gate on vcm |
 
-### 2.10 Open items
+### 2.11 Open items
 
 Items not met or not built yet are listed with their reasons in
 signoff/pending, which `make check` prints. They are the held noise
-estimate, the search's rounding below the held value's zero, the plan's
-70 dB gain target (the specification's 60 dB is met), overshoots of up to
-10% inside the boot switches for under 1 ns, and the view label that
-signoff prints for the figures of the extracted blocks. The power-down
-mode of the plan (section 7.2) is not built yet.
+estimate, the plan's 70 dB gain target (the specification's 60 dB is met),
+overshoots of up to 10% inside the boot switches for under 1 ns, and the
+view label that signoff prints for the figures of the extracted blocks.
 
 ## 3 Pins
 
@@ -492,10 +544,18 @@ macro.
 | l5 … l0, lhalf | bottom | m2 | input | trim_sar's code and half cell | static after done |
 | lp1, lp1e, lp1r, lp2 | bottom | m2 | input | trim_sar's gated phases | non-overlapping, with the plan's timing, edges of about 0.2 ns |
 | lstrobe, ldone | bottom | m2 | input | trim_sar's strobe and done | |
+| lpd | bottom | m2 | input | trim_sar's power-down of the analog blocks | rises one clk period after pd, once every phase has ended; falls at the first falling clk edge after pd falls |
+| lretain | bottom | m2 | input | trim_sar's hold of vbpd | high from pd rising until three rising clk edges after lpd falls |
 | cmp | bottom | m3 | output | trim_sar's cmp input | the latch's decision, held through the next precharge |
 | done | bottom | m2 | output | the chip | buffered by a kit cell |
 | vdd | top (two), west, east | m4 | supply | 1.62 to 1.98 V | every pin connected |
 | vss | west, east | m4 | ground | | both pins connected; the substrate ties to vss |
+
+pd itself is an input of trim_sar, which counts it only once the trim is
+done. The 2 MHz clock must run for one period after pd rises, or the
+macro stays powered, and for three rising edges after lpd falls, or vbpd stays
+cut from the bias block's diodes with its drift uncorrected (design
+notes, section 9).
 
 ## 4 Use
 
@@ -514,6 +574,7 @@ are listed in the following table.
 | `make corners SEEDS=20` | convert over SEEDS seeds at every corner, dnl over SEEDS at tt, every other bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make cal-sweep` | trim at one temperature extreme, hold at the other |
+| `make power-down` | the held vbpd's drift over 2 ms of power-down at every corner and at ff, 1.98 V, 125 C, and the wake bench there |
 | `make model SEEDS=20` | block runs and the real-number model over SEEDS seeds at every corner, then the model against the transistors |
 | `make flow` | trim_sar through the OpenROAD flow on sky130hd, slow and fast corners |
 | `make plots` | the datasheet's plots from a sign-off run (installs gnuplot-nox if missing) |
