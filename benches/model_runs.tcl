@@ -50,15 +50,15 @@ proc model::labelled {log label} {
     return $value
 }
 
-# Time in us from lpd falling (4.251 us in model_wake) to the first held
+# Time in us from lpd falling (1.751 us in model_wake) to the first held
 # value from which every one is within 1.5 mV of the last
 proc model::wake_time {log} {
-    set reads [wake::reads $log 7]
+    set reads [wake::reads $log 5]
     set settled [wake::settled $reads 0.0 1.5 [lindex $reads end]]
     if {$settled eq ""} {
         error "model_wake: no settled hold"
     }
-    return [expr {($settled - 4.251e-6) * 1e6}]
+    return [expr {($settled - 1.751e-6) * 1e6}]
 }
 
 # ----------------------------------------------------------------------

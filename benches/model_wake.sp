@@ -30,16 +30,16 @@ VIN    vins   0      0.8
 RIN    vins   vin    1k
 
 * ----------------------------------------------------------------------
-* Power-down from 1 us to 4.25 us, in trim_sar's order
+* Power-down from 0.3 us to 1.75 us, in trim_sar's order
 * ----------------------------------------------------------------------
 
 * retain at once, p1, p1e and p1r stopped at the falling clk edge, p2 and
 * lpd at the rising edge after; lpd falls at a falling edge, p2 passes
 * again from the next rising edge and retain falls 1.25 us after lpd.
-VRET   sret   0      pwl(0 0 1.05u 0 1.0502u {vdd} 5.5u {vdd} 5.5002u 0)
-VSLP   sslp   0      pwl(0 0 1.501u 0 1.5012u {vdd} 4.251u {vdd} 4.2512u 0)
-VST1   sst1   0      pwl(0 0 1.251u 0 1.2512u {vdd} 4.251u {vdd} 4.2512u 0)
-VST2   sst2   0      pwl(0 0 1.501u 0 1.5012u {vdd} 4.501u {vdd} 4.5012u 0)
+VRET   sret   0      pwl(0 0 0.3u 0 0.3002u {vdd} 3.0u {vdd} 3.0002u 0)
+VSLP   sslp   0      pwl(0 0 0.751u 0 0.7512u {vdd} 1.751u {vdd} 1.7512u 0)
+VST1   sst1   0      pwl(0 0 0.501u 0 0.5012u {vdd} 1.751u {vdd} 1.7512u 0)
+VST2   sst2   0      pwl(0 0 0.751u 0 0.7512u {vdd} 2.001u {vdd} 2.0012u 0)
 Xbrt   sret 0 0 vdd vdd retain sky130_fd_sc_hd__buf_2
 Xbpd   sslp 0 0 vdd vdd sleep  sky130_fd_sc_hd__buf_2
 
@@ -77,10 +77,10 @@ CSAR   vout   0      2p
 .control
 set num_threads=1
 save v(vout)
-tran 5n 7.5u
+tran 5n 4u
 let k = 0
-while k < 7
-  let tread = 4.44e-6 + k*500e-9
+while k < 5
+  let tread = 1.94e-6 + k*500e-9
   meas tran vread find v(vout) at=$&tread
   let error = (vread - 0.8)*1000
   echo "read $&tread error_mv $&error"

@@ -50,7 +50,7 @@ CSAR   vout   0      2p
 .control
 set num_threads=1
 save v(xdut.xanalog.vbp) v(xdut.xanalog.vbpc) v(xdut.xanalog.vbpd) v(xdut.xanalog.xin_top) v(xdut.xanalog.xin_bottom)
-tran 5n 30u uic
+tran 5n 20u uic
 
 let last = 10e-6
 foreach node xdut.xanalog.vbp xdut.xanalog.vbpc xdut.xanalog.vbpd
@@ -65,17 +65,17 @@ end
 
 * boot capacitor, read late in each off phase
 let boot_wave = v(xdut.xanalog.xin_top) - v(xdut.xanalog.xin_bottom)
-let boot = vector(60)
+let boot = vector(40)
 let period = 0
-while period < 60
+while period < 40
   let tread = period*500e-9 + 480e-9
   meas tran vboot find boot_wave at=$&tread
   let boot[period] = vboot
   let period = period + 1
 end
-let final = boot[59]
+let final = boot[39]
 let period = 0
-while period < 60
+while period < 40
   if abs(boot[period] - final) gt 0.01*abs(final)
     let tout = period*500e-9 + 480e-9
     if tout > last

@@ -42,8 +42,12 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \
 # The derate is read from the timer: the worst register-to-register arrival
 # with the SDC's derate, over the same arrival with none. Every delay on
 # such a path, clock tree included, is scaled, so the ratio is the derate.
+# Arrivals count from the launching clock edge, which the derate does not
+# scale, since pd_sequence launches on the falling edge at half a period.
 proc arrival {path_end} {
-    return [get_property [lindex [get_property $path_end points] end] arrival]
+    set points [get_property $path_end points]
+    return [expr {[get_property [lindex $points end] arrival]
+                  - [get_property [lindex $points 0] arrival]}]
 }
 
 set starts [all_registers -clock_pins]

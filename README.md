@@ -391,7 +391,7 @@ the sample's run folder and runs the model.
 | beta_held, the held value's share of the trim | benches/model_dc.sp's span over codes 0 to 63 against benches/model_step.sp's held span at codes 0 and 63 |
 | A and Vped as the held value sees them | benches/model_step.sp: switching hold at code 32, 0.8, 0.4 and 1.2 V |
 | Latch threshold and sense | benches/model_latch.sp: bisection to 0.3 mV |
-| Wake time, lpd falling to the first settled hold | benches/model_wake.sp: the hold path woken from 2.75 us of power-down in trim_sar's order |
+| Wake time, lpd falling to the first settled hold | benches/model_wake.sp: the hold path woken from 1 us of power-down in trim_sar's order |
 
 A is taken from the switching hold because the held error there falls by a
 quarter of what the dc gain gives, and beta_held because the held value
