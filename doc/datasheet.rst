@@ -144,7 +144,8 @@ must be connected: the supply drop at the OTA and the bias stays under
      - m5
      - input
      - 10 uA from a current source to vdd; the pin sits at an NMOS diode's
-       gate voltage
+       gate voltage, and in power-down it is cut off and rises to the
+       source's compliance
    * - vout
      - top
      - m3
@@ -310,11 +311,11 @@ estimated loads, and trim_sar runs as its RTL.
      - View
    * - A
      - ``bash .ci/run`` on a clean clone (``make check``, ``signoff run`` on every configuration)
-     - 464f98f
+     - da8ad85
      - the macro extracted; the model from block runs of the extracted blocks with the macro's routing loads; logic RTL and the routed trim_sar
    * - B
      - ``signoff run signoff/decant-hold-core.toml`` in run A
-     - 464f98f
+     - da8ad85
      - ota_core extracted, bias schematic as fixture
    * - C
      - ``make cal-sweep``
@@ -324,6 +325,10 @@ estimated loads, and trim_sar runs as its RTL.
      - ``make corners SEEDS=20``
      - 439ecaa
      - the macro extracted
+   * - H
+     - ``make power-down``
+     - 0b9d46a
+     - the macro extracted, nominal devices
 
 The worst corner and sample of each row are picked from the run's
 spec/values.csv by meas/corner.tcl (for example ``tclsh meas/corner.tcl
@@ -348,21 +353,21 @@ at each corner are given in the following table.
    * - Largest held error at 0.4, 0.8 and 1.2 V after trim (mV)
      - 1.5
      - A
-     - 0.240
-     - 0.298
-     - 0.312
-     - 0.248
+     - 0.426
+     - 0.483
+     - 0.489
+     - 0.387
    * - Held error at 0.8 V after trim (mV)
      - ±1.5
      - A
-     - 0.031
-     - 0.081
-     - 0.130
-     - -0.033
+     - 0.219
+     - 0.266
+     - 0.307
+     - 0.155
    * - Trim DAC DNL, largest of 20 seeds (LSB)
      - 0.5
      - B
-     - 0.176
+     - 0.133
      -
      -
      -
@@ -370,23 +375,23 @@ at each corner are given in the following table.
      - ≥ 60
      - A
      - 96.0
-     - 90.4
-     - 87.3
-     - 97.1
+     - 89.3
+     - 87.2
+     - 93.9
    * - SFDR, 0.8 Vpp at 953.125 kHz, sampling path, no trim (dB)
      - ≥ 60
      - A
      - 89.5
      - 79.8
      - 78.8
-     - 97.4
+     - 96.7
    * - Settling error 200 ns after the hold edge (mV)
      - 1.0
      - A
-     - 0.136
-     - 0.298
-     - 0.115
-     - 0.111
+     - 0.135
+     - 0.297
+     - 0.114
+     - 0.109
    * - Calibration time from reset release (us)
      - 60
      - A
@@ -397,7 +402,7 @@ at each corner are given in the following table.
    * - Supply current at 2 MS/s (uA)
      - 600
      - A
-     - 261.8
+     - 261.9
      -
      -
      -
@@ -413,22 +418,22 @@ at each corner are given in the following table.
      - A
      - 16.0
      - 12.4
-     - 17.9
+     - 17.8
      - 20.6
    * - Hold-loop phase margin (deg)
      - ≥ 60
      - A
-     - 75.0
-     - 76.2
-     - 83.8
-     - 73.2
+     - 74.7
+     - 75.9
+     - 83.3
+     - 72.9
    * - Start-up after the 10 us supply ramp (us)
      - 5
      - A
-     - 0.73
-     - 1.58
-     - 2.39
-     - 0.00
+     - 1.29
+     - 2.64
+     - 3.08
+     - 0.12
 
 The rows of the real-number model and of the search logic are given in the
 following table. The model's rows cover 20 seeds at each corner.
@@ -447,25 +452,25 @@ following table. The model's rows cover 20 seeds at each corner.
    * - Held error at 0.8 V after trim, model (mV)
      - ±1.5
      - A
-     - -0.408 to +0.121
-     - -0.361 to +0.216
-     - -0.329 to +0.184
-     - -0.474 to +0.105
+     - -0.251 to +0.322
+     - -0.153 to +0.426
+     - -0.190 to +0.413
+     - -0.260 to +0.251
    * - Untrimmed held error at 0.8 V, model (mV)
-     -
+     - 
      - A
-     - -6.91 to +3.85
-     - -6.82 to +3.70
-     - -6.84 to +3.88
-     - -7.03 to +4.03
+     - -5.66 to +3.31
+     - -5.63 to +3.17
+     - -5.62 to +3.36
+     - -5.73 to +3.44
    * - Largest model against transistor difference (mV)
      - 0.3
      - A
-     - 0.070
+     - 0.071
      -
      -
      -
-   * - Logic bench failures, of 7104 checks
+   * - Logic bench failures, of 26176 checks
      - 0
      - A
      - 0
@@ -482,7 +487,7 @@ following table. The model's rows cover 20 seeds at each corner.
    * - Worst setup and hold slack, slow and fast, 5% derate (ns)
      - ≥ 0
      - A
-     - 147.79, 0.152
+     - 147.16, 0.180
      -
      -
      -
@@ -508,11 +513,12 @@ holding the same code.
 
 Trim DNL and supply current are specified at tt only. Every one of the 20
 seeds is monotonic (run B). With bias
-drawn as well, run A gives a largest DNL of 0.221 LSB and INL of
-0.130 LSB. The SFDR and supply
-current benches hold rst_n low, so the code stays at mid-scale. A start-up
-time of 0.00 us means the bias voltages and the boot capacitor are already
-within 1% of their final values when the ramp ends. The stretch rows are met
+drawn as well, run A gives a largest DNL of 0.125 LSB and INL of
+0.085 LSB. The SFDR and supply
+current benches hold rst_n low, so the code stays at mid-scale. The
+start-up time counts from the end of the ramp to the last time that the
+bias voltages or the boot capacitor lie outside 1% of their final values;
+the startup bench holds pd high through the ramp. The stretch rows are met
 as well: the held error at 0.8 V stays within ±0.75 mV and the SFDR above
 66 dB at every corner.
 
@@ -533,9 +539,8 @@ harmonic at 343.75 kHz.
 
 The trim DAC's DNL and INL against code for each of the 20 mismatch seeds at
 tt are plotted below, from the dnl bench of run B (ota_core in unity
-feedback, all 64 codes in one dc sweep, endpoint LSB). The largest DNL
-falls at the mid-scale step and the step sizes range from 0.371 to 0.551 mV
-over the seeds.
+feedback, all 64 codes in one dc sweep, endpoint LSB). The endpoint LSB
+ranges from 0.392 to 0.567 mV over the seeds.
 
 .. figure:: trim_linearity.png
 
@@ -543,7 +548,7 @@ over the seeds.
 
 The figure below shows vout and its error against the end of the hold around
 the two hold edges of the settle bench at tt, from run A. Its error at
-200 ns is 0.136 mV.
+200 ns is 0.135 mV.
 
 .. figure:: settling.png
 
@@ -598,8 +603,7 @@ reset release to done.
 
 The search was checked with offsets of -9, -5.7, 5.7 and 9 mV planted on the
 OTA input pair at tt. The largest held error at 0.4, 0.8 and 1.2 V is
-0.468 mV (the sign-off run of CI on commit 3cc81b9; the row did not run in
-run A, whose netlist lookup of the input pair failed on the macro).
+0.453 mV (run A).
 
 The trim step is a fixed fraction of VCM and not of the pair's gm, so a code
 found at one temperature holds at the other. Run C plants an offset of
@@ -644,20 +648,20 @@ named.
      - Time
    * - Power-up and trim
      - rst_n released, pd ignored
-     - SUPPLYTT uA at tt
+     - 261.9 uA at tt
      - done 54.40 us after release
    * - Sampling
      - done high, pd low
-     - SUPPLYTT uA at tt
+     - 261.9 uA at tt
      - 2 MS/s
    * - Power-down
      - pd high
-     - PDRANGE over the corners; 3.08 uA at ff, 1.98 V, 125 C (run H)
+     - 0.0012 to 0.0857 uA over the corners; 3.08 uA at ff, 1.98 V, 125 C (run H)
      - entered one clk period after pd rises
    * - Wake
      - pd low
      - as sampling
-     - first held value within 1.5 mV WAKERANGE after pd falls
+     - first held value within 1.5 mV 1.44 us after pd falls, at every corner
 
 The wake bench plants 7.5 mV on the OTA input pair and holds the code that
 the search gives for it, so that a trim lost in power-down shows. The
@@ -674,7 +678,41 @@ results of its rows are given in the following table.
      - ss_hot
      - ss_cold
      - ff_cold
-DSROWS
+   * - Current in power-down, typical (uA)
+     - 1
+     - A
+     - 0.0077
+     -
+     -
+     -
+   * - Current in power-down (uA)
+     - 5
+     - A
+     - 0.0077
+     - 0.0857
+     - 0.0012
+     - 0.0030
+   * - pd falling to the first held value from which all are within 1.5 mV (us)
+     - 2
+     - A
+     - 1.44
+     - 1.44
+     - 1.44
+     - 1.44
+   * - Largest held error 2 to 5.5 us after the wake (mV)
+     - ±1.5
+     - A
+     - 0.256
+     - 0.284
+     - 0.249
+     - 0.132
+   * - Held error at 0.8 V before the power-down, not a row (mV)
+     -
+     - A
+     - 0.222
+     - 0.268
+     - 0.241
+     - 0.131
 
 .. figure:: wake.png
 
@@ -716,15 +754,15 @@ The analog top level is drawn as one macro, decant_hold_analog
 places the five blocks as their own scripts draw them and fifteen kit
 buffers in one row at the logic edge inside a substrate ring. Its
 configuration (signoff/decant_hold_analog.toml) passes in run A with no
-DRC error in KLayout or Magic, an LVS match of 351 devices and 21 ports,
-3975 fF of extracted wiring and the LEF check. x runs straight on m2 from
+DRC error in KLayout or Magic, an LVS match of 381 devices and 23 ports,
+4136 fF of extracted wiring and the LEF check. x runs straight on m2 from
 flip_hold to the OTA between ground lines, over an m1 ground plate and
 under an m3 one, and a grounded m5 plate covers S_in, flip_hold and the
 x route. The abstract obstructs every routing layer over the whole macro
 (0.693% of met5 left open, all of it pin access). The largest coupling onto
 x from a net that switches after S_x opens is 0.070 fF (p1r, inside
 flip_hold), against the plan's 0.1 fF, and the macro alone holds 0.8 V at
-code 32 with the half cell on within -0.613 mV at every corner. The
+code 32 with the half cell on within -0.424 mV at every corner. The
 supply drop at the OTA and the bias stays under 1 mV with every supply pin
 connected (0.45 mV at the OTA's vdd at ff_cold).
 
@@ -779,9 +817,9 @@ cells.
 
 ota_core holds the OTA column on the left, with the mirror load and the
 input pair in common centroid, the pair in its own n-well, and the Cc MIM
-with Rz on top. The trim array on the right holds 97 units of pfet_01v8
-1/20 um (63 binary units, two half-step units and 32 reference units) with
-bit 0 at the centre, inside a ring of 78 dummy units. The steering
+with Rz on top. The trim array on the right holds 101 units of pfet_01v8
+1/20 um (63 binary units, six half-step units and 32 reference units) with
+bit 0 at the centre, inside a ring of 74 dummy units. The steering
 switches, bit inverters and dump diode are placed below.
 
 .. figure:: ota_core_layout.png

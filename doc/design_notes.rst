@@ -438,7 +438,12 @@ on vdd (an adc_bridge that loads nothing), which makes each point start
 from the one before, and reltol 1e-6, which keeps such a start from
 stopping short (269 uV at the default, 0.10 uV at 1e-6), took 4.5 s and
 gave every model parameter within 0.1 uV over 4 corners and 20 seeds on
-commit 0e94eae. That change is not in the bench yet.
+commit 0e94eae. benches/model_dc.sp carries that change since commit
+0b9d46a, where the deck took 17 s against the switching hold's 30 s in
+the same run at tt. The startup bench likewise runs 20 us with 40 boot
+periods since commit da8ad85, instead of 30 us and 60; its figure at tt
+stayed 1.2893 us (``signoff sim`` of the startup bench at tt before and
+after the change).
 
 **The model read 1.2% low at the ends of the trim range.** The held value
 takes the trim residual about 0.9% more strongly than beta, the ac share of
@@ -599,7 +604,7 @@ period. In power-down the bias block cuts the ibias pin from its reference
 diode with an lvt nfet, holds the mirror gates at vss, pulls the vbp diode
 node to vdd and opens the foot of the VCM/22 divider; ota_core opens the
 trim array's path into inj_a and the dump diode's foot, opens the
-reference switch and pulls vout to vss. vbpd, the gates of the 97 array
+reference switch and pulls vout to vss. vbpd, the gates of the 101 array
 units, reaches the bias block's diode node vbpdx through an nfet (XSV)
 that lretain opens.
 
@@ -660,6 +665,14 @@ at the review's leakage of 2.9 nA a flop and 0.75 nA a buffer at ff, 1.98
 V, 125 C (its own runs), that is under 0.1 uA, and a clock left running
 adds the clock pins' switching, which is not estimated here.
 
+**The flow's derate check read 0.04%.** report.tcl takes the derate as the
+ratio of a register-to-register arrival with the SDC's derate to the same
+arrival without it. pd_sequence brings the first path launched on the
+falling clk edge, whose arrival holds the 250 ns of the edge itself, which
+no derate scales, so the ratio fell to 0.04% and the flow bench stopped
+(sign-off run of CI on commit 3348dbb). Arrivals now count from the
+launching edge, and the flow bench gives 5% again.
+
 **The clock must run through entry and wake.** lpd rises only after a
 falling and a rising clk edge, so with the clock stopped when pd rises the
 macro stays powered. lretain falls three rising edges after lpd, so a
@@ -668,9 +681,14 @@ its drift uncorrected, until the clock runs again.
 
 **The model** takes lpd as its pd and holds vout at vss in power-down and
 for a wake time after it, which benches/model_wake.sp measures on the hold
-path's blocks with bench sources in trim_sar's order: 1.19 us from lpd
-falling at tt (``signoff sim`` of the model bench at tt, nominal sample,
-commit 0b9d46a). The model bench adds 20 us of power-down after its holds
+path's blocks with bench sources in trim_sar's order, after 1 us of
+power-down: 1.19 us from lpd falling at tt and 0.69 us at ss_hot
+(``signoff sim`` of the model bench, nominal sample, commit da8ad85). The
+block run was first 13 us long with 5 us of power-down. It then set the
+time of every model sample, 63 s against 30 s for the switching hold at tt,
+and the model bench's 80 samples took the sign-off run of CI on commit
+3348dbb to 49 min 27 s. With 1 us of power-down and 4 us in all it gives
+the same 1.19 us at tt. The model bench adds 20 us of power-down after its holds
 and prints the wake time from pd falling (1.74 us at tt in the same run,
 the 0.25 us to the falling edge and whole periods added) and the held
 error after it.

@@ -630,7 +630,7 @@ Once it was built, a second reviewer had the specification and the plan
 as built, with the lretain sequence, and reported six (B1 to B6) in the
 same way. The plan review's findings 11, 12 and 14 concern the mode, and
 the planted fault is listed last. The sign-off run named here is the run
-of CI on commit CIRUN.
+of CI on commit da8ad85.
 
 .. list-table::
    :header-rows: 1
@@ -649,9 +649,10 @@ of CI on commit CIRUN.
      - vbpd is held on the array's gates and cut from the diodes by XSV;
        the wake bench plants 7.5 mV on the input pair and holds its
        searched code.
-     - Rows wake_time and wake_error at every corner (sign-off run,
-       WAKEFIGS); the fault unit_diodes_closed, which leaves XSV closed,
-       is caught by wake_time.
+     - Rows wake_time and wake_error at every corner (sign-off run:
+       wake_time 1.44 us at every corner, wake_error 0.132 to 0.284 mV);
+       the fault unit_diodes_closed, which leaves XSV closed, is caught by
+       wake_time.
    * - 12
      - pd restarting the search leaves a part untrimmed, and a reset in
        power-down closes S_x and S_r with the OTA off.
@@ -661,7 +662,7 @@ of CI on commit CIRUN.
      - The logic bench's searches with pd high from reset release, with
        24 pd pulses in the search and with a reset in power-down, at every
        code: done 54.1 us after the bench's release in all (54.4 us in
-       convert), 0 failures of 22912 checks (sign-off run). The convert
+       convert), 0 failures of 26176 checks (sign-off run). The convert
        bench holds pd high from reset release through half the search:
        row cal_time, 54.40 us at every corner (sign-off run).
    * - 14
@@ -672,7 +673,7 @@ of CI on commit CIRUN.
        gates are held at vss. The wake bench's reference is a kit PMOS
        mirror on its own supply.
      - Rows pd_current_typical and pd_current, which count vdd, vcm and
-       the ibias pin (sign-off run, PDFIGS).
+       the ibias pin (sign-off run, 0.0012 to 0.0857 uA over the corners).
    * - A1
      - On entry the unit drains rise to vdd and their channel charge
        pushes the isolated vbpd up by 66 to 89 mV; on wake a pfet switch
@@ -775,7 +776,7 @@ of CI on commit CIRUN.
      - medium
      - The wake bench prints the held error before the power-down beside
        the one after the wake.
-     - Wake bench (sign-off run): BUDGETFIG.
+     - Wake bench (sign-off run): the held error from 2 us after the wake lies 0.001 to 0.033 mV from the one before the power-down.
    * - B6
      - The wake bench holds its code itself, so a logic fault that loses
        the code in power-down would not show.
@@ -790,5 +791,5 @@ of CI on commit CIRUN.
      - planted
      - Kept as the planted fault unit_diodes_closed
        (tests/faults/unit_diodes_closed.patch).
-     - Caught by wake_time (sign-off run, FAULTFIG); at tt on a scratch
+     - Caught by wake_time (sign-off run, 2.44 to 3.44 us over the corners, 4 of 4 above 2 us); at tt on a scratch
        schematic run, 2.44 us and a held error of 2.66 mV.

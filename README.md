@@ -65,38 +65,42 @@ d_cosim. The RTL is simulated in the logic bench.
 ### 2.1 Sign-off
 
 The table gives the figures of the sign-off run of CI (`bash .ci/run` on a
-clean clone of commit 464f98f, `signoff run signoff/decant-hold.toml`), on
+clean clone of commit da8ad85, `signoff run signoff/decant-hold.toml`), on
 the macro's flat extraction, with trim_sar co-simulated from its
 synthesised netlist. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V,
 125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C).
 signoff labels these figures "on the schematic", as it does every figure of
 a configuration of kind models, though each run's netlist holds the
-extraction (signoff/pending, view_label). The row with planted offsets
-failed to run in that run and is taken from the sign-off run of CI on
-commit 3cc81b9, which mended it and repeats every other figure of the
-table. The model's figures are in section 2.7.
+extraction (signoff/pending, view_label). The held errors are those of the
+nominal parts, which the half cell of 0.82 unit rounds to code 33 at every
+corner; section 2.4 gives them over 20 seeds. The model's figures are in
+section 2.7 and the power-down rows in section 2.9.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.240 | 0.298 | 0.312 | 0.248 |
-| Held error at 0.8 V after trim (mV) | ±1.5 | 0.031 | 0.081 | 0.130 | -0.033 |
+| Largest held error at 0.4, 0.8 and 1.2 V after trim (mV) | 1.5 | 0.426 | 0.483 | 0.489 | 0.387 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | 0.219 | 0.266 | 0.307 | 0.155 |
 | Calibration time from reset release (us) | 60 | 54.40 | 54.40 | 54.40 | 54.40 |
-| SFDR, 0.8 Vpp at 11/128 of fs, untrimmed (dB) | ≥ 60 | 96.0 | 90.4 | 87.3 | 97.1 |
-| SFDR, 0.8 Vpp at 61/128 of fs, sampling path, untrimmed (dB) | ≥ 60 | 89.5 | 79.8 | 78.8 | 97.4 |
-| Settling error 200 ns after the hold edge (mV) | 1.0 | 0.136 | 0.298 | 0.115 | 0.111 |
-| Supply current at 2 MS/s (uA) | 600 | 261.8 |  |  |  |
+| SFDR, 0.8 Vpp at 11/128 of fs, untrimmed (dB) | ≥ 60 | 96.0 | 89.3 | 87.2 | 93.9 |
+| SFDR, 0.8 Vpp at 61/128 of fs, sampling path, untrimmed (dB) | ≥ 60 | 89.5 | 79.8 | 78.8 | 96.7 |
+| Settling error 200 ns after the hold edge (mV) | 1.0 | 0.135 | 0.297 | 0.114 | 0.109 |
+| Supply current at 2 MS/s (uA) | 600 | 261.9 |  |  |  |
 | OTA gain, lowest over 0.4 to 1.2 V out (dB) | ≥ 60 | 69.7 | 66.7 | 71.0 | 70.9 |
-| OTA gain-bandwidth with the hold load (MHz) | ≥ 10 | 16.0 | 12.4 | 17.9 | 20.6 |
-| Hold-loop phase margin (deg) | ≥ 60 | 75.0 | 76.2 | 83.8 | 73.2 |
-| Start-up after the 10 us supply ramp (us) | 5 | 0.73 | 1.58 | 2.39 | 0.00 |
+| OTA gain-bandwidth with the hold load (MHz) | ≥ 10 | 16.0 | 12.4 | 17.8 | 20.6 |
+| Hold-loop phase margin (deg) | ≥ 60 | 74.7 | 75.9 | 83.3 | 72.9 |
+| Start-up after the 10 us supply ramp (us) | 5 | 1.29 | 2.64 | 3.08 | 0.12 |
 | Held noise, .noise estimate plus kT/Cs (uV rms) | 130 | 166 | 189 | 144 | 153 |
-| Largest held error with -9 to 9 mV planted (mV) | 1.5 | 0.468 |  |  |  |
+| Largest held error with -9 to 9 mV planted (mV) | 1.5 | 0.453 |  |  |  |
 | Input switch Ron over 0.4 to 1.2 V (ohm) | 200 | 94.8 | 157.1 | 102.6 | 48.4 |
 | S_f Ron over 0.4 to 1.2 V (ohm) | 200 | 94.9 | 157.6 | 102.9 | 48.4 |
 | Pedestal on x when S_x opens (mV) | 0.25 | 0.0067 | 0.0283 | 0.0371 | 0.0571 |
 | Latch decision for 1 mV (ns) | 100 | 6.26 | 9.89 | 11.74 | 3.86 |
 | OTA tail margin above saturation (mV) | ≥ 0 | 470 | 327 | 132 | 650 |
-| vbpd sink margin above saturation (mV) | ≥ 0 | 388 | 309 | 115 | 506 |
+| vbpd sink margin above saturation (mV) | ≥ 0 | 388 | 310 | 116 | 506 |
+| Current in power-down, typical (uA) | 1 | 0.0077 |  |  |  |
+| Current in power-down (uA) | 5 | 0.0077 | 0.0857 | 0.0012 | 0.0030 |
+| Wake, pd falling to the first held value within 1.5 mV (us) | 2 | 1.44 | 1.44 | 1.44 | 1.44 |
+| Held error after 20 us of power-down, 7.5 mV planted (mV) | ±1.5 | 0.256 | 0.284 | 0.249 | 0.132 |
 
 The noise line is an estimate: ngspice's devices are silent in a transient,
 so the ota bench runs .noise on the OTA in the hold loop at 0.8 V with the
@@ -104,10 +108,12 @@ so the ota bench runs .noise on the OTA in the hold loop at 0.8 V with the
 sample and the latch. It misses the 130 uV of the plan's budget after three
 recorded attempts (design notes, section 2) and stays in signoff/pending.
 
-The figures that moved by more than 10% against the run with the five
-blocks extracted on their own and the routing between them as estimated
-loads (the sign-off run of commit 3bbcb2f) are given in the following
-table. Every other figure moved by less than 10%. The held errors at
+When the macro was first drawn, the figures that moved by more than 10%
+against the run with the five blocks extracted on their own and the
+routing between them as estimated loads (the sign-off run of commit
+3bbcb2f) were those in the following table, against the sign-off run of CI
+on commit 464f98f. Every other figure moved by less than 10%. Both runs
+predate the half cell of 0.82 unit. The held errors at
 0.8 V are tens of microvolts, where the trim's rounding sets the figure;
 their largest move is 0.05 mV. The planted-offset row moves with the
 rounding of its searches, and model_agreement with the model's held share
@@ -126,11 +132,11 @@ of the trim (section 2.7).
 ### 2.2 Trim DAC
 
 The trim DAC ladder (ota_core in unity feedback, pure binary coding) runs
-over 20 mismatch seeds at tt. In the sign-off run of CI on commit 464f98f
-the largest DNL is 0.176 LSB with ota_core extracted and bias as its
-schematic (signoff/decant-hold-core.toml), and 0.221 LSB with both
-extracted (signoff/decant-hold.toml), the largest INL 0.130 LSB, every seed
-monotonic. The step spreads by about 10% sigma from the replica's own
+over 20 mismatch seeds at tt. In the sign-off run of CI on commit da8ad85
+the largest DNL is 0.133 LSB with ota_core extracted and bias as its
+schematic (signoff/decant-hold-core.toml), and 0.125 LSB with both
+extracted (signoff/decant-hold.toml), the largest INL 0.085 LSB, every
+seed monotonic. The step spreads by about 10% sigma from the replica's own
 offset, as the review of the replica bias predicted (design review,
 section 4). Earlier runs are compared in the design notes, section 10.
 
@@ -232,10 +238,10 @@ of the core gave 59.2 dB at ff_lv_hot, which the redrawn input pair mended
 
 The macro decant_hold_analog measures 435.2 x 156.0 um (67,885 um2). Its
 configuration (signoff/decant_hold_analog.toml) ended on SIGNOFF PASS in
-the sign-off run of CI on commit 464f98f: no DRC error in KLayout or
-Magic, an LVS match of 351 devices (after parallel fingers are merged) and
-21 ports, 3975 fF of extracted wiring, the LEF check, and its own rows
-given below. Antenna and density rules are not run.
+the sign-off run of CI on commit da8ad85: no DRC error in KLayout or Magic,
+an LVS match of 381 devices and 23 ports (after parallel fingers are merged),
+4136 fF of extracted wiring, the LEF check, and its own rows given
+below. Antenna and density rules are not run.
 
 The blocks are placed from one line: x runs straight on m2 from flip_hold's
 x track into the OTA's inverting input, 24.6 um, between m2 ground lines,
@@ -252,7 +258,7 @@ pin order forces (design notes, section 8).
 
 | Row on the macro alone | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Held error at 0.8 V, code 32 with the half cell on (mV) | ±1.5 | -0.472 | -0.463 | -0.377 | -0.613 |
+| Held error at 0.8 V, code 32 with the half cell on (mV) | ±1.5 | -0.285 | -0.277 | -0.200 | -0.424 |
 | Largest coupling onto x from a switched net (fF) | 0.1 | 0.0697 (p1r, inside flip_hold) | | | |
 | Share of the macro that the abstract leaves open, worst layer (%) | 1 | 0.693 (met5, pin access) | | | |
 | Ports with no pin, pins narrower than their layer's minimum | 0 | 0, 0 | | | |
@@ -310,31 +316,32 @@ to the logic edge alone it gives 2.4 mV, which moved the held value by
 
 Each block is also signed off alone in a configuration of kind analog
 (signoff/BLOCK.toml), with zero DRC errors, an LVS match and rows on that
-block alone. The table gives the sign-off run of CI on commit 464f98f, in
+block alone. The table gives the sign-off run of CI on commit da8ad85, in
 which every block configuration ended on SIGNOFF PASS. The LVS counts are
 of the schematic's devices after parallel fingers are merged and shorted
 dummies dropped.
 
 | Block | Size (um) | Area (um2) | LVS devices | Wiring (fF) | Row on the block alone | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| ota_core | 159 x 106 | 16,823 | 136 | 2300 | trim DNL over 20 seeds (LSB), limit 0.5 | 0.176 | | | |
+| ota_core | 159 x 106 | 16,823 | 145 | 2383 | trim DNL over 20 seeds (LSB), limit 0.5 | 0.133 | | | |
 | boot_switch | 62.2 x 19.0 | 1,179 | 20 | 112 | Ron over 0.4 to 1.2 V (ohm), limit 200 | 94.7 | 157.1 | 102.6 | 48.4 |
 | flip_hold | 67.7 x 67.2 | 4,549 | 29 | 271 | pedestal (mV), limit 0.25 | 0.0035 | 0.0243 | 0.0378 | 0.0812 |
 | | | | | | S_f Ron (ohm), limit 200 | 94.9 | 157.4 | 102.9 | 48.4 |
 | latch | 15.4 x 21.2 | 327 | 27 | 72 | decision for 1 mV (ns), limit 100 | 6.26 | 9.90 | 11.75 | 3.86 |
-| bias | 137.2 x 74.2 | 10,175 | 61 | 666 | vbpd sink margin (mV), at least 0 | 388 | 309 | 115 | 506 |
-| | | | | | trim unit current (nA), 50 to 250 | 138.2 | 120.4 | 156.6 | 161.0 |
+| bias | 137.2 x 76.2 | 10,449 | 70 | 711 | vbpd sink margin (mV), at least 0 | 388 | 310 | 116 | 506 |
+| | | | | | trim unit current (nA), 50 to 250 | 138.1 | 120.2 | 156.5 | 160.9 |
 
 ![ota_core layout](doc/ota_core_layout.png)
 
 ota_core holds the OTA column on the left: M6, the mirror load (dummy, M3,
 M4, M4, M3, dummy), the input pair in the same order with 10 um fingers in
 its own n-well on the tail, M5 and M7, and the Cc MIM with Rz on top. The
-trim array on the right holds the 97 units of pfet_01v8 1/20 um (63 binary
-units, the two half-step units and the 32 reference units) in 5 by 35
-cells, with bit 0 at the centre and every other group in pairs mirrored
-through it, inside a ring of 78 dummy units. The steering switches, bit
-inverters and dump diode sit below.
+trim array on the right holds the 101 units of pfet_01v8 1/20 um (63
+binary units, the six half-step units and the 32 reference units) in 5 by
+35 cells, with bit 0 at the centre between four of the half step's units
+and every other group in pairs mirrored through it, inside a ring of 74
+dummy units. The steering switches, bit inverters, dump diode and the
+power-down cuts of the trim's paths to vss sit below.
 
 ![boot_switch layout](doc/boot_switch_layout.png)
 
@@ -399,59 +406,68 @@ takes the trim about 1% more strongly than the ac share gives (design
 notes, section 7). The block runs instance the drawn blocks' extracted
 netlists and the routing between them from the macro's extraction
 (benches/wires.inc, written by `make wires`). The table gives the model
-bench of the sign-off run of CI on commit 464f98f, 20 seeds at each
-corner. Every figure in it is the model's.
+bench of the sign-off run of CI on commit da8ad85, 20 seeds at each corner.
+Every figure in it is the model's.
 
 | Figure over 20 seeds | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Held error at 0.8 V after trim (mV) | ±1.5 | -0.408 to +0.121 | -0.361 to +0.216 | -0.329 to +0.184 | -0.474 to +0.105 |
-| Untrimmed held error at 0.8 V (mV) | | -6.91 to +3.85 | -6.82 to +3.70 | -6.84 to +3.88 | -7.03 to +4.03 |
+| Held error at 0.8 V after trim (mV) | ±1.5 | -0.251 to +0.322 | -0.153 to +0.426 | -0.190 to +0.413 | -0.260 to +0.251 |
+| Untrimmed held error at 0.8 V (mV) | | -5.66 to +3.31 | -5.63 to +3.17 | -5.62 to +3.36 | -5.73 to +3.44 |
 
-Every sample meets the stretch row's 0.75 mV as well. `make model
-SEEDS=20` on commit 3cc81b9 (runs/model.txt) gives the same figures sample
-for sample, and model_check 0.070 mV. The model's seeds draw other offsets
-than the whole circuit's, because the block runs instance the devices in
-another order.
+Every sample meets the stretch row's 0.75 mV as well. The model also
+takes lpd and holds vout at vss in power-down and for the wake time of its
+block run after it; its bench prints the wake time from pd falling, 1.74
+us at tt. The record of `make model SEEDS=20` (runs/model.txt) is of
+commit 3cc81b9, before the half cell of 0.82 unit and the power-down. The
+model's seeds draw other offsets than the whole circuit's, because the
+block runs instance the devices in another order.
 
 The model and the whole circuit (benches/cal_hold.sp with the code held by
 benches/code_hold.sv) hold the same nine codes at 0.4, 0.8 and 1.2 V in the
 command bench model_check at tt. In the sign-off run the largest
-difference is 0.070 mV against the row model_agreement's 0.3 mV.
+difference is 0.071 mV against the row model_agreement's 0.3 mV.
 
 | Code | 0.4 V, model / transistors (mV) | 0.8 V (mV) | 1.2 V (mV) |
 |---|---|---|---|
-| 0 | -17.886 / -17.889 | -18.089 / -18.156 | -18.292 / -18.347 |
-| 1 | -17.333 / -17.338 | -17.536 / -17.604 | -17.739 / -17.803 |
-| 2 | -16.781 / -16.788 | -16.984 / -17.052 | -17.186 / -17.250 |
-| 4 | -15.676 / -15.687 | -15.879 / -15.947 | -16.082 / -16.145 |
-| 8 | -13.469 / -13.479 | -13.671 / -13.740 | -13.874 / -13.936 |
-| 16 | -9.061 / -9.081 | -9.263 / -9.330 | -9.466 / -9.522 |
-| 32 | -0.260 / -0.299 | -0.463 / -0.520 | -0.665 / -0.708 |
-| 33 (the search's code) | +0.290 / +0.247 | +0.088 / +0.031 | -0.115 / -0.157 |
-| 63 | +16.826 / +16.756 | +16.623 / +16.600 | +16.420 / +16.412 |
+| 0 | -17.681 / -17.683 | -17.885 / -17.953 | -18.088 / -18.151 |
+| 1 | -17.129 / -17.133 | -17.332 / -17.401 | -17.536 / -17.599 |
+| 2 | -16.577 / -16.582 | -16.780 / -16.849 | -16.984 / -17.047 |
+| 4 | -15.473 / -15.483 | -15.677 / -15.746 | -15.880 / -15.943 |
+| 8 | -13.268 / -13.285 | -13.471 / -13.541 | -13.675 / -13.735 |
+| 16 | -8.864 / -8.893 | -9.068 / -9.135 | -9.271 / -9.325 |
+| 32 | -0.073 / -0.120 | -0.276 / -0.332 | -0.480 / -0.521 |
+| 33 (the search's code) | +0.477 / +0.429 | +0.274 / +0.218 | +0.070 / +0.030 |
+| 63 | +16.995 / +16.923 | +16.791 / +16.776 | +16.588 / +16.582 |
 
 ### 2.8 Search logic and flow
 
 The self-checking logic bench (benches/logic_bench.sv) runs trim_sar's RTL
 against the model with an offset planted at the centre and 0.2 LSB inside
 both edges of each of the 64 codes, and checks the code, the half cell,
-done and the phase override through every search. The reset test
-(benches/reset_test.sv) starts trim_sar with every register unknown and
-counts unknown outputs after the reset edge. `make flow` takes trim_sar
-through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast
-(ss 100 C 1.60 V and ff -40 C 1.95 V Liberty) and a 5% derate on both. The
-flow's synthesis also gives the netlist that the whole-circuit benches
-co-simulate. The table gives `signoff sim signoff/decant-hold.toml logic
-flow` on commit 99cee03, and the sign-off run of CI on commit 464f98f gives the
-same figures.
+done and the phase override through every search. At every code it then
+runs five power-down sequences: pd high from reset release, 24 pd pulses
+walking through the clock phase during the search, pd after done (and
+again within the wake count), a reset in power-down, and a 40 ns pd pulse
+between two falling clk edges once done. It checks done at 54.1 us after
+its release in every search (54.4 us in convert, which releases 0.3 us
+earlier in the period), lpd and lretain at two points of every cycle
+against the sequence of section 2.9, that no phase rises while lpd is
+high, and that every phase pulse once done is as wide as the bench's. The
+reset test (benches/reset_test.sv) starts trim_sar with every register
+unknown, toggles pd, and counts unknown outputs after the reset edge.
+`make flow` takes trim_sar through the kit's stock OpenROAD flow on
+sky130hd with CORNERS = slow fast (ss 100 C 1.60 V and ff -40 C 1.95 V
+Liberty) and a 5% derate on both. The flow's synthesis also gives the
+netlist that the whole-circuit benches co-simulate. The table gives the
+sign-off run of CI on commit da8ad85.
 
 | Row | Limit | Figure |
 |---|---|---|
 | logic_failures | 0 | 0 |
-| logic_checks | ≥ 64 | 7104 |
+| logic_checks | ≥ 64 | 26176 |
 | logic_reset (unknown outputs after reset) | 0 | 0 |
-| flow_setup, worst setup slack (ns) | ≥ 0 | 147.79 (slow) |
-| flow_hold, worst hold slack (ns) | ≥ 0 | 0.152 (fast) |
+| flow_setup, worst setup slack (ns) | ≥ 0 | 147.16 (slow) |
+| flow_hold, worst hold slack (ns) | ≥ 0 | 0.180 (fast) |
 | flow_violations, routing DRC and antenna | 0 | 0 |
 | flow_derate (%) | ≥ 5 | 5 |
 
@@ -466,14 +482,14 @@ the trim array's gates (vbpd) from the bias block's diodes from pd rising
 until 1.25 us after lpd falls, so that vbpd keeps its level through the
 power-down (design notes, section 9). The modes are listed in the
 following table. The currents and times are from the sign-off run of CI on
-commit CIRUN unless another run is named.
+commit da8ad85 unless another run is named.
 
 | Mode | Set by | Current from vdd, vcm and ibias | Time |
 |---|---|---|---|
-| Power-up and trim | rst_n released, pd ignored | SUPPLYTT uA at tt (supply bench, whole circuit) | done 54.40 us after release at every corner (cal_time) |
-| Sampling | done high, pd low | SUPPLYTT uA at tt | 2 MS/s |
-| Power-down | pd high; lpd rises one clk period later | PDCORNERS; 3.08 uA at ff, 1.98 V, 125 C (make power-down) | entered one clk period after pd rises |
-| Wake | pd low; lpd falls at the next falling clk edge | as sampling | first held value within 1.5 mV of the input WAKECORNERS after pd falls |
+| Power-up and trim | rst_n released, pd ignored | 261.9 uA at tt (supply bench, whole circuit) | done 54.40 us after release at every corner (cal_time) |
+| Sampling | done high, pd low | 261.9 uA at tt | 2 MS/s |
+| Power-down | pd high; lpd rises one clk period later | 0.0077 uA at tt, 0.0857 uA at ss_hot, 0.0012 uA at ss_cold, 0.0030 uA at ff_cold; 3.08 uA at ff, 1.98 V, 125 C (make power-down on commit 0b9d46a) | entered one clk period after pd rises |
+| Wake | pd low; lpd falls at the next falling clk edge | as sampling | first held value within 1.5 mV of the input 1.44 us after pd falls, at every corner |
 
 The wake bench (benches/wake.tcl) plants 7.5 mV on the OTA input pair,
 the 3-sigma part of make cal-sweep, finds the code that trim_sar's search
@@ -482,14 +498,18 @@ through the top level's logic. It holds 0.8 V, powers down from 3 to 23 us
 and reads every held value after it. The rows count the current from vdd,
 vcm and the ibias pin, averaged over the last 10 us of the power-down,
 with the bench's reference, a kit PMOS mirror from vdd, left on. The held
-error after the wake is within WAKEERR of the one before the power-down.
+error after the wake is within 0.033 mV of the one before the power-down.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-ROWSTABLE
+| Current in power-down, typical (uA) | 1 | 0.0077 |  |  |  |
+| Current in power-down (uA) | 5 | 0.0077 | 0.0857 | 0.0012 | 0.0030 |
+| pd falling to the first held value from which all are within 1.5 mV (us) | 2 | 1.44 | 1.44 | 1.44 | 1.44 |
+| Largest held error 2 to 5.5 us after the wake (mV) | ±1.5 | 0.256 | 0.284 | 0.249 | 0.132 |
+| Held error at 0.8 V before the power-down, not a row (mV) | | 0.222 | 0.268 | 0.241 | 0.131 |
 
-The figure below plots the held values after pd falls at the four corners
-(make plots).
+The figure below plots the held values after pd falls at the four corners,
+from the same sign-off run (make plots).
 
 ![Held error after a wake](doc/wake.png)
 
@@ -506,16 +526,17 @@ out within about 10 us.
 
 Each fault is a patch that signoff applies to a copy of the project, with
 the row that must fail. The figure is the one that caught it in the
-sign-off run of CI on commit 464f98f.
+sign-off run of CI on commit da8ad85.
 
 | Fault | Patch | Row that catches it | Figure |
 |---|---|---|---|
-| Boot capacitor drawn at a quarter of its area | tests/faults/boot_capacitor_quarter_size.patch | input_switch_ron | 256.5 ohm at ss_hot |
-| S_x drawn with S_r's 1/0.15 um cell | tests/faults/sx_narrow.patch | sfdr_nyquist | 54.1 dB at ss_cold |
-| Code bits 4 and 3 exchanged at the core's pins in the macro, schematic and layout | tests/faults/core_code_bits_swapped.patch | model_agreement | 4.48 mV |
-| Keep and clear of a trial bit exchanged in trim_sar | tests/faults/trim_sar_keep_clear.patch | logic_failures | 192 |
-| p2 carried over the hold capacitor on m5 through a slot in the ground plate | tests/faults/p2_over_hold_capacitor.patch | macro_held_error, x_switched_coupling (macro configuration) | -8.60 mV at ff_cold; 7.51 fF |
-| The m5 piece at the macro's bottom-left corner left out | tests/faults/m5_corner_missing.patch | abstract_open (macro configuration) | 11.8% |
+| Boot capacitor drawn at a quarter of its area | tests/faults/boot_capacitor_quarter_size.patch | input_switch_ron | 256.473 ohm at ss_hot |
+| S_x drawn with S_r's 1/0.15 um cell | tests/faults/sx_narrow.patch | sfdr_nyquist | 54.14 dB at ss_cold |
+| Code bits 4 and 3 exchanged at the core's pins in the macro, schematic and layout | tests/faults/core_code_bits_swapped.patch | model_agreement | 4.4732 mV |
+| Keep and clear of a trial bit exchanged in trim_sar | tests/faults/trim_sar_keep_clear.patch | logic_failures | 512 |
+| The switch between the unit diodes and the trim array's gates strapped on, schematic and layout | tests/faults/unit_diodes_closed.patch | wake_time | 3.44 us at ss_hot |
+| p2 carried over the hold capacitor on m5 through a slot in the ground plate | tests/faults/p2_over_hold_capacitor.patch | macro_held_error, x_switched_coupling (macro configuration) | -8.407 mV at ff_cold; 7.5129 fF |
+| The m5 piece at the macro's bottom-left corner left out | tests/faults/m5_corner_missing.patch | abstract_open (macro configuration) | 11.823% |
 | m3 pad missing in a via stack of ota_core | tests/faults/ota_core_layout.patch | drc (core configuration) | m3.6 |
 | Replica gate strap run to the vcm riser in bias | tests/faults/bias_replica_gate.patch | lvs (bias configuration) | XR2's gate on vcm |
 
@@ -539,7 +560,7 @@ macro.
 |---|---|---|---|---|---|
 | vin | top | m2 | input | the divided output or battery voltage, 0.4 to 1.2 V | a source of 1 kohm or less; Cs takes 2 pF of charge each sample |
 | vcm | top | m5 | input | a 0.55 V reference | 100 ohm or less with 10 pF to vss, as in the benches |
-| ibias | top | m5 | input | a 10 uA current source from vdd | the pin sits at an NMOS diode's gate voltage |
+| ibias | top | m5 | input | a 10 uA current source from vdd | the pin sits at an NMOS diode's gate voltage; in power-down it is cut off and rises to the source's compliance |
 | vout | top | m3 | output | the SAR's 2 pF sampling capacitor | sampled 440 ns into each 500 ns period |
 | l5 … l0, lhalf | bottom | m2 | input | trim_sar's code and half cell | static after done |
 | lp1, lp1e, lp1r, lp2 | bottom | m2 | input | trim_sar's gated phases | non-overlapping, with the plan's timing, edges of about 0.2 ns |
@@ -583,12 +604,10 @@ are listed in the following table.
 configurations side by side (decant-hold, decant_hold_analog,
 decant-hold-core and one for each of boot_switch, flip_hold, latch and
 bias). .ci/run prints its own wall time and the CPU minutes of its runs:
-35 min 14 s and 208 min on a clean clone of commit 464f98f with an empty
-HOME, on 8 cores, with one other simulation job beside it most of the time.
-The run of commit 3cc81b9, which shared the machine with `make model
-SEEDS=20` (about 60 CPU-minutes) throughout, took 50 min 05 s and 231 min,
-and ended with every configuration on SIGNOFF PASS but decant-hold, on
-SIGNOFF OPEN with held_noise its only open row. The run targets write their figures, with the date and
+43 min 11 s and 285.5 CPU-minutes on a clean clone of commit da8ad85 with an
+empty HOME, on 8 cores with nothing else running, ending with every
+configuration on SIGNOFF PASS but decant-hold, on SIGNOFF OPEN with
+held_noise its only open row. The run targets write their figures, with the date and
 commit, to runs/. signoff is a tool the project needs and does not
 contain; only its last line SIGNOFF PASS is signed off.
 
