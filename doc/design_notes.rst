@@ -673,6 +673,13 @@ no derate scales, so the ratio fell to 0.04% and the flow bench stopped
 (sign-off run of CI on commit 3348dbb). Arrivals now count from the
 launching edge, and the flow bench gives 5% again.
 
+**Start-up is slower with the power-down devices in.** The startup row
+reads 1.29, 2.64, 3.08 and 0.12 us at tt, ss_hot, ss_cold and ff_cold in
+the sign-off run of CI on commit da8ad85, against 0.73, 1.58, 2.39 and
+0.00 us on commit 464f98f, within the 5 us limit. The new paths into the
+bias block (the ibias cut, vbpd reaching the array's 16 pF through XSV)
+lie on the start-up path, but no run has separated their shares.
+
 **The clock must run through entry and wake.** lpd rises only after a
 falling and a rising clk edge, so with the clock stopped when pd rises the
 macro stays powered. lretain falls three rising edges after lpd, so a

@@ -776,7 +776,8 @@ of CI on commit da8ad85.
      - medium
      - The wake bench prints the held error before the power-down beside
        the one after the wake.
-     - Wake bench (sign-off run): the held error from 2 us after the wake lies 0.001 to 0.033 mV from the one before the power-down.
+     - Wake bench (sign-off run): the held error from 2 us after the wake
+       lies 0.001 to 0.033 mV from the one before the power-down.
    * - B6
      - The wake bench holds its code itself, so a logic fault that loses
        the code in power-down would not show.
