@@ -52,7 +52,7 @@ module code_hold #(
         .sleep_early (sleep_early),
         .sleep_late  (sleep_late),
         .lpd         (lpd),
-        .retain        (retain)
+        .retain      (retain)
     );
 
 endmodule

@@ -101,7 +101,7 @@ module logic_bench;
         .strobe (strobe),
         .done   (done),
         .lpd    (lpd),
-        .retain   (retain)
+        .retain (retain)
     );
 
     decant_hold_model hold (
@@ -181,11 +181,11 @@ module logic_bench;
         first_runt         = "";
         done_at            = -1.0;
         lpd_at             = -1.0;
-        retain_at            = -1.0;
+        retain_at          = -1.0;
         middle             = '0;
         gate               = 1'b0;
         lpd_expected       = 1'b0;
-        retain_expected      = 1'b0;
+        retain_expected    = 1'b0;
         cycle              = -1;
     endtask
 
@@ -259,7 +259,7 @@ module logic_bench;
                 compare(HALF,   half,   1'b0);
                 compare(DONE,   done,   1'b0);
                 compare(LPD,    lpd,    1'b0);
-                compare(RETAIN,   retain,   1'b0);
+                compare(RETAIN, retain, 1'b0);
                 compare(STROBE, strobe, 1'b0);
                 compare(P1,     p1,     p1_in);
                 compare(P1E,    p1e,    p1e_in);
@@ -271,7 +271,7 @@ module logic_bench;
                 compare(HALF,   half,   1'b1);
                 compare(DONE,   done,   1'b1);
                 compare(LPD,    lpd,    lpd_expected);
-                compare(RETAIN,   retain,   retain_expected);
+                compare(RETAIN, retain, retain_expected);
                 compare(STROBE, strobe, 1'b0);
                 compare(P1,     p1,     p1_in  && !gate);
                 compare(P1E,    p1e,    p1e_in && !gate);
@@ -411,16 +411,16 @@ module logic_bench;
                 #100.0 final_code = code;
             end else
                 #100.0;
-            gate          = middle[0];
-            lpd_expected  = middle[0];
+            gate            = middle[0];
+            lpd_expected    = middle[0];
             retain_expected = (pd && done) || (|middle[2:0]);
             sample(1'b0);
             if (held_pd(plan, h) >= 0)
                 #100.0 pd = held_pd(plan, h);
             else
                 #100.0;
-            middle        = {middle[2:0], pd && done};
-            lpd_expected  = middle[0] && middle[1];
+            middle          = {middle[2:0], pd && done};
+            lpd_expected    = middle[0] && middle[1];
             retain_expected = |middle;
             if (plan == PD_GLITCH && h == 2)
                 fork

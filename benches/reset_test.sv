@@ -32,7 +32,7 @@ module reset_test;
         .strobe (strobe),
         .done   (done),
         .lpd    (lpd),
-        .retain   (retain)
+        .retain (retain)
     );
 
     // ------------------------------------------------------------------

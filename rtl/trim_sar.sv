@@ -154,7 +154,7 @@ module trim_sar (
         .sleep_early (sleep_early),
         .sleep_late  (sleep_late),
         .lpd         (lpd),
-        .retain        (retain)
+        .retain      (retain)
     );
 
 endmodule
@@ -210,6 +210,6 @@ module pd_sequence #(
     assign sleep_early = rst_n && early_q;
     assign sleep_late  = rst_n && late_q;
     assign lpd         = rst_n && early_q && late_q;
-    assign retain        = rst_n && ((pd && done) || early_q || late_q || wake_count != '0);
+    assign retain      = rst_n && ((pd && done) || early_q || late_q || wake_count != '0);
 
 endmodule
