@@ -607,7 +607,10 @@ bias). .ci/run prints its own wall time and the CPU minutes of its runs:
 43 min 11 s and 285.5 CPU-minutes on a clean clone of commit da8ad85 with an
 empty HOME, on 8 cores with nothing else running, ending with every
 configuration on SIGNOFF PASS but decant-hold, on SIGNOFF OPEN with
-held_noise its only open row. The run targets write their figures, with the date and
+held_noise its only open row. The same run on commit a4b47a6, which only
+realigns four SystemVerilog files, ended the same way but took 56 min 47 s
+and 379.6 CPU-minutes, a third more CPU time for the same work; this is
+open in signoff/pending (ci_time). The run targets write their figures, with the date and
 commit, to runs/. signoff is a tool the project needs and does not
 contain; only its last line SIGNOFF PASS is signed off.
 
