@@ -877,3 +877,5 @@ The following items are not met, as the sign-off's pending list
   1 ns at the clock edges (1.781 V at ss_hot, run A).
 * signoff labels every figure of run A as a schematic figure, though the
   run simulates the extracted macro.
+* Run A took 43 min 11 s; the same run on commit a4b47a6, with the same
+  benches, took 56 min 47 s against the project's 45 minutes.

@@ -545,8 +545,10 @@ sign-off run of CI on commit da8ad85.
 Items not met or not built yet are listed with their reasons in
 signoff/pending, which `make check` prints. They are the held noise
 estimate, the plan's 70 dB gain target (the specification's 60 dB is met),
-overshoots of up to 10% inside the boot switches for under 1 ns, and the
-view label that signoff prints for the figures of the extracted blocks.
+overshoots of up to 10% inside the boot switches for under 1 ns, the view
+label that signoff prints for the figures of the extracted blocks, and the
+CI run's time, which met the 45 minutes on one clean clone and not on the
+next (section 4).
 
 ## 3 Pins
 
